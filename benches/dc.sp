@@ -1,0 +1,49 @@
+* dc: the whole modulator on transistors from reset, DC input din (fraction of full scale).
+* inp/inn = vcm +- 0.4 V * din (full scale is 0.8 V differential peak). rst falls in phase 1 of cycle 2.
+* The bitstream bs is sampled on ck's rising edges (k T); cycles 31 to 230 (200 samples, after a start-up
+* window of 30 cycles) are averaged with triangular weights; the figure is |mean - din| in % of full scale.
+* dc_post.py then checks each latched bit against the sign of the adder's output at its decision.
+.include ../cells/integ1.sp
+.include ../cells/integ2.sp
+.include ../cells/filterforward.sp
+.include supplies.sp
+* 2.56 MHz bench clock, high (phase 1) first; edges of 0.5 ns
+vck ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+.param ncrst=2
+.param din=0
+vip inp 0 {vcm+0.4*din}
+vin inn 0 {vcm-0.4*din}
+xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
+* figures read back by the control block
+vfc nfclk 0 {fclk}
+vdi ndin  0 {din}
+.save v(bs) v(vdd) v(nfclk) v(ndin) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.yp) v(xdut.yn)
+.tran {1/fclk} {230.5/fclk} 0 10n
+.control
+set num_threads=1
+run
+* loop states: largest differential excursions after the start-up window (x1_peak_mv, x2_peak_mv)
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+let x2d = v(xdut.x2p) - v(xdut.x2n)
+meas tran x1max max x1d from=12u to=90u
+meas tran x1min min x1d from=12u to=90u
+meas tran x2max max x2d from=12u to=90u
+meas tran x2min min x2d from=12u to=90u
+let x1pk = 1000*max(abs(x1max), abs(x1min))
+let x2pk = 1000*max(abs(x2max), abs(x2min))
+let yd = v(xdut.yp) - v(xdut.yn)
+wrdata dcwave.txt yd v(bs) v(vdd)
+echo "x1_peak_mv = $&x1pk"
+echo "x2_peak_mv = $&x2pk"
+linearize v(bs) v(vdd) v(nfclk) v(ndin)
+let din = v(ndin)[0]
+let b = v(bs)[31,230]
+let idx = vector(200)
+let w = 100 - abs(idx - 99.5)
+let d = 2*(b gt 0.5*v(vdd)[0]) - 1
+let m = mean(w*d)/mean(w)
+let err = abs(m - din)*100
+echo "mean = $&m"
+echo "error_pct_fs = $&err"
+.endc
+.end

@@ -1,0 +1,41 @@
+* power: the whole modulator on transistors at zero input, average power delivered by every bench source
+* (supply with the bias current, both references, vcm and the two inputs) over 40 cycles after reset.
+.include ../cells/integ1.sp
+.include ../cells/integ2.sp
+.include ../cells/filterforward.sp
+.include supplies.sp
+* 2.56 MHz bench clock, high (phase 1) first; edges of 0.5 ns
+vck ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+.param ncrst=2
+vip inp 0 {vcm}
+vin inn 0 {vcm}
+xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
+vfc nfclk 0 {fclk}
+.save v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcm) i(vip) i(vin) v(nfclk)
+.tran 1n {50.5/fclk} 0 2n
+.control
+set num_threads=1
+run
+let tclk = 1/v(nfclk)[0]
+let t0 = 10*tclk
+let t1 = 50*tclk
+* a source delivers -V*I (ngspice's current flows into the + terminal); a source that takes power back
+* on average is counted as zero, not as a credit
+let pdd = -v(vdd)*i(vdd)
+let prp = -v(vrefp)*i(vrp)
+let prn = -v(vrefn)*i(vrn)
+let pcm = -v(vcm)*i(vcm)
+let pin = -v(inp)*i(vip) - v(inn)*i(vin)
+meas tran pvdd avg pdd from=$&t0 to=$&t1
+meas tran pvrp avg prp from=$&t0 to=$&t1
+meas tran pvrn avg prn from=$&t0 to=$&t1
+meas tran pvcm avg pcm from=$&t0 to=$&t1
+meas tran pvin avg pin from=$&t0 to=$&t1
+let ptot = 1e6*(max(pvdd,0) + max(pvrp,0) + max(pvrn,0) + max(pvcm,0) + max(pvin,0))
+let pdd_uw = 1e6*pvdd
+let pref_uw = 1e6*(max(pvrp,0) + max(pvrn,0) + max(pvcm,0))
+echo "vdd_uw = $&pdd_uw"
+echo "refs_uw = $&pref_uw"
+echo "total_uw = $&ptot"
+.endc
+.end

@@ -1,0 +1,54 @@
+* bias: cascode bias network of filterforward, from the 10 uA bench current (sourced into ibias, counted at
+* vdd by the benches). Every output is the gate of a diode-connected copy of the devices it biases, so the
+* OTAs' currents follow the bench current at every corner. Contract with ota1.sp and ota2.sp:
+*   vbn : gate of a diode-connected self-cascode sink unit (top w=5u l=1u over bottom w=2.5u l=4u, gates
+*         tied) at 5 uA. In the OTAs it is the SC CMFB's reference level: the sinks sit at vbn plus the
+*         output common-mode error.
+*   vbp : gate of a diode-connected sg13_lv_pmos w=5u l=2u (5 um fingers, source at vdd) at 5 uA.
+*   vbnc: 0.25 V plus the Vgs of an NMOS w=5u l=0.5u at 5 uA (ota2's folding cascodes; fold nodes at 0.25 V).
+*   vbpc: vdd - 0.15 V - |Vgs| of a diode-connected PMOS w=10u l=0.5u at 5 uA (the PMOS cascodes).
+*   vcmi: the OTAs' input common mode, about 0.33 V at tt, decoupled.
+* This kit's current density at a fixed Vgs grows with finger width (by about 35% from 5 to 20 um at tt),
+* so every copy uses the finger widths of the devices it stands for. Every branch derives from the bench
+* current through mirrors, with no loop among the gate voltages: one operating point, no start-up circuit.
+* Branch currents: 10 (bench) + 5 x 5 uA.
+.subckt bias ibias vbp vbpc vbn vbnc vcmi vdd vss
+
+* The bench current into two self-cascode sink units (5 uA each) at the ibias pin, decoupled on chip.
+xun0  ibias ibias na  vss sg13_lv_nmos w=10u l=1u ng=2 ; two unit tops, 5u fingers
+xln0  na    ibias vss vss sg13_lv_nmos w=5u  l=4u ng=2 ; two unit bottoms, 2.5u fingers
+xc0i  ibias vss  cap_cmim w=18u l=18u             ; about 0.5 pF: the pin node carries only gates otherwise
+
+* vbn: a second diode-connected unit fed 5 uA from the PMOS reference. vbn is only the CMFB reference
+* level, so its own node (decoupled against the refresh caps' charge every phase 2) is worth 5 uA; a resistor
+* from the pin (an RC filter) stalled the transient solver on the pin node (rppd's model).
+xmp0  vbn  vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
+xun5  vbn  vbn  ne  vss sg13_lv_nmos w=5u l=1u    ; unit top
+xln5  ne   vbn  vss vss sg13_lv_nmos w=2.5u l=4u  ; unit bottom
+xc0   vbn  vss  cap_cmim w=18u l=18u              ; about 0.5 pF
+
+* vbp: one sink unit (5 uA) into the PMOS reference diode.
+xun1  vbp  ibias nb  vss sg13_lv_nmos w=5u l=1u   ; unit top (its drain at vbp, the top cascodes the bottom)
+xln1  nb   ibias vss vss sg13_lv_nmos w=2.5u l=4u ; unit bottom
+xmp1  vbp  vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; PMOS reference: 5 uA, the contract device
+
+* vbpc: one sink unit (5 uA) through the PMOS cascode replica (w=10u l=0.5u, diode) whose source sits
+* 0.15 V below vdd, set by a PMOS in triode gated by vbpc itself.
+xun2  vbpc ibias nc  vss sg13_lv_nmos w=5u l=1u   ; unit top
+xln2  nc   ibias vss vss sg13_lv_nmos w=2.5u l=4u ; unit bottom
+xmp2c vbpc vbpc pc  vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; cascode replica, 5 uA
+xmp2  pc   vbpc vdd vdd sg13_lv_pmos w=4u l=2u    ; triode: vdd - pc about 0.15 V
+
+* vbnc: 5 uA from a PMOS source into the NMOS cascode replica (w=5u l=0.5u, diode) whose source sits at
+* 0.25 V, set by an NMOS in triode gated by vbnc itself.
+xmp3  vbnc vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
+xmn3c vbnc vbnc nd  vss sg13_lv_nmos w=5u l=0.5u  ; cascode replica
+xmn3  nd   vbnc vss vss sg13_lv_nmos w=0.6u l=2u  ; triode: nd about 0.25 V
+
+* vcmi: 5 uA into a diode-connected NMOS, about 0.33 V at tt; it rises towards ss_cold, where the PMOS
+* input pairs have the least headroom, which is why they run at low density (weak inversion).
+xmp4  vcmi vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
+xmn4  vcmi vcmi vss vss sg13_lv_nmos w=4u l=2u    ; diode
+xc4a  vcmi vss cap_cmim w=26u l=26u               ; about 1 pF each: vcmi is switched onto the Cs1 and
+xc4b  vcmi vss cap_cmim w=26u l=26u               ; Cs2 top plates every phase 1
+.ends bias
