@@ -22,20 +22,18 @@ vdi ndin  0 {din}
 .control
 set num_threads=1
 run
-* loop states: largest differential excursions after the start-up window (x1_peak_mv, x2_peak_mv)
-let x1d = v(xdut.x1p) - v(xdut.x1n)
-let x2d = v(xdut.x2p) - v(xdut.x2n)
-meas tran x1max max x1d from=12u to=90u
-meas tran x1min min x1d from=12u to=90u
-meas tran x2max max x2d from=12u to=90u
-meas tran x2min min x2d from=12u to=90u
-let x1pk = 1000*max(abs(x1max), abs(x1min))
-let x2pk = 1000*max(abs(x2max), abs(x2min))
 let yd = v(xdut.yp) - v(xdut.yn)
 wrdata dcwave.txt yd v(bs) v(vdd)
-echo "x1_peak_mv = $&x1pk"
-echo "x2_peak_mv = $&x2pk"
-linearize v(bs) v(vdd) v(nfclk) v(ndin)
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+let x2d = v(xdut.x2p) - v(xdut.x2n)
+linearize v(bs) v(vdd) v(nfclk) v(ndin) x1d x2d
+* loop states at the ck edges of the window (the integrators' held values, not their switching transients)
+let x1w = x1d[31,230]
+let x2w = x2d[31,230]
+let x1pk = 1000*vecmax(abs(x1w))
+let x2pk = 1000*vecmax(abs(x2w))
+echo "x1_state_peak_mv = $&x1pk"
+echo "x2_state_peak_mv = $&x2pk"
 let din = v(ndin)[0]
 let b = v(bs)[31,230]
 let idx = vector(200)

@@ -3,28 +3,29 @@
 * forced 1,0,1,0 (its charge sums to zero over an even count) with zero input. The window opens at the
 * start of cycle N (the first OTA's input common mode against vcmi is printed there) and spans 16 cycles:
 * dx1 = x1(end of phase 2 of cycle N+15) - x1(end of phase 2 of cycle N-1), differential.
-* k1 is measured on the same circuit by a second run with a known input u0 = 40 mV differential:
-* k1 = (dx1(u0) - dx1(0)) / (16 u0). offset = |dx1(0)| / (16 k1).
+* k1 is measured in the same run: the next 16 cycles take a known input u0 = 40 mV differential (applied in
+* phase 2 of cycle N+15, while the input switches are off), k1 = (dx1(u0) - dx1(0)) / (16 u0).
+* offset = |dx1(0)| / (16 k1).
 .include ../cells/integ1.sp
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-.param ncrst=2 nwin=10 u0=0
+.param ncrst=2 nwin=6
 vck  ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
-* DAC data: 1 in even cycles, 0 in odd ones
-vq   q  0 PULSE(0 {vdd} 0 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
+* DAC data: 1 in even cycles, 0 in odd ones; q moves a quarter period into phase 1, while the DAC
+* switches are off (phase 2 of the cycle before runs on past ck's rising edge by the clock generator's delay)
+vq   q  0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
 bqb  qb 0 V = v(vdd) - v(q)
-vip  inp 0 {vcm+0.5*u0}
-vin  inn 0 {vcm-0.5*u0}
+* input: zero, then u0 = 40 mV differential from phase 2 of cycle N+15
+vu   u  0 PWL(0 0 {(nwin+15.75)/fclk} 0 {(nwin+15.75)/fclk+1n} 0.04)
+bip  inp 0 V = v(vcm) + 0.5*v(u)
+bin  inn 0 V = v(vcm) - 0.5*v(u)
 vfc  nfclk 0 {fclk}
 vnw  nnw   0 {nwin}
-.save v(x1p) v(x1n) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnw)
-.tran 0.1n {(nwin+17)/fclk} 0 2n
+.save v(x1p) v(x1n) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnw) v(u)
+.tran 0.1n {(nwin+32.2)/fclk} 0 10n
 .control
 set num_threads=1
-let du = 0.04
-alterparam u0=0
-reset
 run
 let tclk = 1/v(nfclk)[0]
 let nw = v(nnw)[0]
@@ -33,40 +34,25 @@ let x1d = v(x1p) - v(x1n)
 let vic = 0.5*(v(xi1.vgp) + v(xi1.vgn)) - v(vcmi)
 let tw = nw*tclk
 meas tran cmst find vic at=$&tw
+* x1 at the end of phase 2 of cycles N-1, N+15 and N+31
 let tf = (nw-0.5)*tclk
 meas tran t0 when v(p2)=$&hv fall=1 from=$&tf
 let tm = t0 - 0.3n
-meas tran xs0 find x1d at=$&tm
+meas tran xa find x1d at=$&tm
 let tf = (nw+15.5)*tclk
 meas tran t1 when v(p2)=$&hv fall=1 from=$&tf
 let tm = t1 - 0.3n
-meas tran xe0 find x1d at=$&tm
-set vdx0 = "$&xe0"
-set vxs0 = "$&xs0"
-set vcmst = "$&cmst"
-set vtclk = "$&tclk"
-set vnw = "$&nw"
-set vhv = "$&hv"
-alterparam u0=$&du
-reset
-run
-let tclk = $vtclk
-let nw = $vnw
-let hv = $vhv
-let x1d = v(x1p) - v(x1n)
-let tf = (nw-0.5)*tclk
+meas tran xb find x1d at=$&tm
+let tf = (nw+31.5)*tclk
 meas tran t2 when v(p2)=$&hv fall=1 from=$&tf
 let tm = t2 - 0.3n
-meas tran xs1 find x1d at=$&tm
-let tf = (nw+15.5)*tclk
-meas tran t3 when v(p2)=$&hv fall=1 from=$&tf
-let tm = t3 - 0.3n
-meas tran xe1 find x1d at=$&tm
-let dx0 = $vdx0 - $vxs0
-let dx1 = xe1 - xs1
-let k1 = (dx1 - dx0)/(16*du)
+meas tran xc find x1d at=$&tm
+let u0 = 0.04
+let dx0 = xb - xa
+let dxu = xc - xb
+let k1 = (dxu - dx0)/(16*u0)
 let offmv = 1000*abs(dx0)/(16*k1)
-let cmmv = 1000*abs($vcmst)
+let cmmv = 1000*abs(cmst)
 echo "k1 = $&k1"
 echo "abs_mv = $&offmv"
 echo "start_cm_mv = $&cmmv"

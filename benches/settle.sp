@@ -10,24 +10,26 @@
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-.param ncrst=2 nstep=10
+.param ncrst=2 nstep=6 icm=0
 * clock: as clocked until ts1, held high until ts2 (phase-1 stretch), then the delayed clock ckb
 .param ts1=1 ts2=1 tdb=1
 vcka cka 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 vckb ckb 0 PULSE(0 {vdd} {tdb} 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 bck  ck 0 V = time < ts1 ? v(cka) : (time < ts2 ? v(vdd) : v(ckb))
-* DAC data: 1 in even cycles, 0 in odd ones, 0 from cycle N on
-vqa  qa 0 PULSE(0 {vdd} 0 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
-bq   q  0 V = time < {nstep/fclk} ? v(qa) : 0
+* DAC data: 1 in even cycles, 0 in odd ones, 0 from cycle N on; q moves a quarter period into phase 1,
+* while the DAC switches are off (phase 2 runs on past ck's rising edge by the clock generator's delay)
+vqa  qa 0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
+bq   q  0 V = time < {(nstep+0.25)/fclk} ? v(qa) : 0
 bqb  qb 0 V = v(vdd) - v(q)
 * input: zero, then +full scale from 2 ns into cycle N
 vstp s 0 PWL(0 0 {nstep/fclk+2n} 0 {nstep/fclk+3n} 1)
-bip  inp 0 V = v(vcm) + 0.4*v(s)
-bin  inn 0 V = v(vcm) - 0.4*v(s)
+* icm shifts the input's common mode from vcm (the allowed range is vcm +- 50 mV, see the README)
+bip  inp 0 V = v(vcm) + {icm} + 0.4*v(s)
+bin  inn 0 V = v(vcm) + {icm} - 0.4*v(s)
 vfc  nfclk 0 {fclk}
 vnst nnst  0 {nstep}
 .save v(x1p) v(x1n) v(p1) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnst)
-.tran 0.1n {(nstep+13)/fclk} 0 1n
+.tran 0.1n {(nstep+13)/fclk} 0 5n
 .control
 set num_threads=1
 * run A, as clocked (ts1 beyond the run)
@@ -42,7 +44,7 @@ let x1d = v(x1p) - v(x1n)
 let vic = 0.5*(v(xi1.vgp) + v(xi1.vgn)) - v(vcmi)
 let tw = nst*tclk
 meas tran cmst find vic at=$&tw
-let tf = (nst-0.5)*tclk
+let tf = nst*tclk
 meas tran ta0 when v(p1)=$&hv fall=1 from=$&tf
 let tm = ta0 - 0.3n
 meas tran xa0 find x1d at=$&tm
