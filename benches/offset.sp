@@ -6,11 +6,14 @@
 * k1 is measured in the same run: the next 16 cycles take a known input u0 = 40 mV differential (applied in
 * phase 2 of cycle N+15, while the input switches are off), k1 = (dx1(u0) - dx1(0)) / (16 u0).
 * offset = |dx1(0)| / (16 k1).
+* The run starts from power-up (uic: every node at 0 V, the supplies and references on at t = 0) with
+* rst high for four cycles: for some ss_cold mismatch samples ngspice's operating-point search ends in NaN
+* on every node (design notes), and a power-up is the start the chip sees anyway.
 .include ../cells/integ1.sp
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-.param ncrst=2 nwin=6
+.param ncrst=4 nwin=8
 vck  ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 * DAC data: 1 in even cycles, 0 in odd ones; q moves a quarter period into phase 1, while the DAC
 * switches are off (phase 2 of the cycle before runs on past ck's rising edge by the clock generator's delay)
@@ -23,7 +26,7 @@ bin  inn 0 V = v(vcm) - 0.5*v(u)
 vfc  nfclk 0 {fclk}
 vnw  nnw   0 {nwin}
 .save v(x1p) v(x1n) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnw) v(u)
-.tran 0.1n {(nwin+32.2)/fclk} 0 10n
+.tran 0.1n {(nwin+32.2)/fclk} 0 10n uic
 .control
 set num_threads=1
 run

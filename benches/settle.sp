@@ -6,11 +6,14 @@
 * cycle N+1 stretched 20 times (ck held, so clkgen's own phases stretch). The error of each phase end is
 * the difference of x1 (differential) from the stretched run's value at that phase end, as a share of the
 * step. Also printed: the first OTA's input common mode against vcmi when the window opens (cycle N start).
+* The run starts from power-up (uic: every node at 0 V, the supplies and references on at t = 0) with
+* rst high for four cycles: for some ss_cold mismatch samples ngspice's operating-point search ends in NaN
+* on every node (design notes), and a power-up is the start the chip sees anyway.
 .include ../cells/integ1.sp
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-.param ncrst=2 nstep=6 icm=0
+.param ncrst=4 nstep=8 icm=0
 * clock: as clocked until ts1, held high until ts2 (phase-1 stretch), then the delayed clock ckb
 .param ts1=1 ts2=1 tdb=1
 vcka cka 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
@@ -29,7 +32,7 @@ bin  inn 0 V = v(vcm) + {icm} - 0.4*v(s)
 vfc  nfclk 0 {fclk}
 vnst nnst  0 {nstep}
 .save v(x1p) v(x1n) v(p1) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnst)
-.tran 0.1n {(nstep+13)/fclk} 0 5n
+.tran 0.1n {(nstep+13)/fclk} 0 5n uic
 .control
 set num_threads=1
 * run A, as clocked (ts1 beyond the run)

@@ -1,0 +1,77 @@
+# filterforward
+
+filterforward is the monitor ADC of an optical transceiver on IHP SG13G2: a second-order, single-bit,
+fully differential switched-capacitor delta-sigma modulator with an input-feedforward loop filter and a
+passive capacitive adder, on sg13_lv transistors and cap_cmim capacitors, 1.08 to 1.32 V, -40 to 85 C,
+clocked at 2.56 MHz (OSR 128, 10 kHz band). Its bitstream feeds a sinc3 decimator to 20 kS/s words (not
+built yet). In the input-feedforward loop the comparator sees the input and both integrators through the
+adder, so the integrators carry only shaped quantisation noise and stay small at a 1.2 V supply.
+
+This is the first cut of the whole modulator at transistor level, working at the typical corner. Corners,
+mismatch, the model, the decimator and the layout of the first integrator come next; what is unmet or not
+built yet is listed in `signoff/pending` and in the table below.
+
+## Block diagram
+
+```
+                 +------------------------------------------------------------+ Cu
+  inp, inn ------+                                                            |
+                 +--> [ integ1 ] --x1--+---------------------------------> C1 -+--> y --> [ strongarm ] --> [ srlatch ] --> bs
+                        ^  sc1+ota1    +--> [ integ2 ] --x2--------------> C2 -+      adder    ^ cmpclk          |
+                        |  k1 = 0.25         sc2+ota2, k2 = 0.25                              |                 | D
+                        +---------------- [ dacdrv ] <-------------------------------------------------------------+
+                          DAC: Cs1 bottom plates to vrefp/vrefn by D
+
+  ck --> [ clkgen ] --> p1, p1d, p2, p2d (and complements), cmpclk        ibias --> [ bias ] --> vbp, vbpc, vbn, vbnc, vcmi
+```
+
+Loop: x1[n+1] = x1[n] + k1 (u[n] - v[n]); x2[n+1] = x2[n] + k2 x1[n]; y[n] = u + 8 x1 + 16 x2;
+D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
+
+## Results
+
+Figures from the sign-off run named in each row. Schematic (no layout yet), estimated wiring capacitors
+on OTA outputs, virtual grounds and folding nodes. "Run A" is `signoff run signoff/filterforward.toml` on a
+clean clone (CI's command, `bash .ci/run`), see the last section for its date and wall time.
+
+RESULTS_TABLE
+
+## Signal interface
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| inp, inn | in | analog, 0.2 to 1.0 V per side | differential input, full scale 0.8 V differential peak; drive balanced about vcm: the input common mode must lie within vcm +- 50 mV (the virtual grounds sit at vcmi + vcm - input common mode) |
+| vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V from the bench (0.8 V differential: full scale) |
+| vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level |
+| ibias | in | analog, current | 10 uA sourced into the pin (from vdd); the pin sits near 0.45 V |
+| ck | in | digital, vdd | 2.56 MHz clock, 50 % duty; high is phase 1 (sampling) |
+| rst | in | digital, vdd, level | high: OTA inputs to vcmi, OTA outputs to vcm, CMFB preset; release it during phase 1 |
+| bs | out | digital, vdd | bitstream D of the cycle: decided when p1d falls, valid at ck's rising edge |
+| vdd, vss | supply | 1.08 to 1.32 V | |
+
+## Commands
+
+The machine needs ngspice 45 with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT` (this project's machines
+have both), GNU make and patch (`.ci/run` installs them with apt if missing), and `signoff`.
+
+- Main job: `make sim` runs the whole modulator at typical for the three DC inputs (0 and +-0.5 of full
+  scale) and prints each triangular-weighted mean of 200 bitstream cycles.
+- Tests: `make test` runs `signoff run signoff/filterforward.toml` and fails unless its last line is
+  SIGNOFF PASS or SIGNOFF OPEN. CI runs `bash .ci/run`, which calls it and prints `signoff/pending`.
+
+`signoff` is a tool that this project needs: it runs every bench at every corner and mismatch sample the
+configuration names and judges each row against the specification's locked limits. Only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+While designing, `make bench B=settle C=ss_cold` prints one bench at one corner.
+
+## Layout of the repository
+
+- `cells/`: one block a file, hand-written SPICE subcircuits (leaves: bias, ota1, ota2, tg, swn, sc1, sc2,
+  adder, strongarm, srlatch, clkgen, dacdrv; levels above: integ1, integ2, filterforward).
+- `benches/`: plain ngspice decks, one per figure group (dc, power, ota1_ac, ota1_cm, settle, offset,
+  noise, ota2, comp, switch), their shared fixtures and the dc deck's post-check.
+- `signoff/`: the configuration, the locked limits (an equal copy of the specification's) and `pending`.
+- `tests/faults/`: the planted fault of design review R4.
+- `docs/design-notes.md`: design failures, causes and fixes, changes to the plan, simulation times.
+- `docs/review.md`: the review table.

@@ -1,0 +1,109 @@
+# filterforward: design notes
+
+Each design failure met while building the first cut, with its cause and fix, then the changes made to
+the plan and the figures still open. Runs are named by their command and date (all on 2026-12-20, on this
+project's 8-core machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the
+same deck run by hand from the folder it writes.
+
+## Failures, causes and fixes
+
+**1. Mirrors off by up to 50 % (kit).** At a fixed Vgs the current per um of an sg13_lv device grows with
+finger width: NMOS L = 2u at 0.31 V, tt: 0.79 uA/um at W = 1u, 1.04 at 5u, 1.30 at 10u, 1.64 at 20u
+(ng = 1); W = 20u drawn as ng = 4 equals 5u (hand-run deck, 16:20). A 10 um-finger mirror of a 1 um
+reference ran 50 % high in the OTA's first trial. Fix: every mirrored device uses the finger width of its
+reference (5 um for PMOS sources and sink-unit tops, 2.5 um for the sink-unit bottoms); the bias block
+copies the OTAs' own unit devices.
+
+**2. Folded cascode short of gain.** A plain folded cascode gave 47 dB at tt: the kit's long NMOS have an
+Early voltage near 2 V whatever L, and an L = 0.5u cascode reaches gm/gds of 15 to 20. Self-cascoded sinks
+gave 53 dB at ss_hot, still under 55. Fix: gain-boosted NMOS folding cascodes in OTA1 (one common-source
+NMOS per side, 2.5 uA); 66 to 73 dB over the four corners (helper's ota1_ac runs, 17:50, with the real
+bias and sc1).
+
+**3. A split CMFB sink broke with bias errors.** With 30 uA of each sink at vbn and 10 uA under the CMFB,
++30 mV on vbn at ss_cold (weak inversion: a factor 3 in current) pulled the output common mode to 0.19 V.
+Fix: the whole sink is under the CMFB; vbn is only its reference level (output CM - vcm = control - vbn).
+
+**4. Bias network stalled the solver.** The first bias block fed vbn from the ibias pin through an rppd
+RC filter; the 230-cycle transient stopped with "timestep too small, trouble with node ibias" (hand-run
+dc deck, 16:50). Fix: vbn comes from its own diode-connected unit fed from the PMOS reference (5 uA more),
+and the ibias pin carries a 0.5 pF MIM capacitor.
+
+**5. Reset left the OTAs at the rail.** The plan's reset shorts the OTA outputs together and relies on the
+SC CMFB to hold them at vcm. But the CMFB's control node starts wherever power-up leaves it, and the
+refresh capacitors (about 5 % of that node's capacitance, most of it the sinks' gates) pull it in by
+about 5 % a cycle. Through a 2-cycle reset both OTAs' outputs sat at vdd; after release they took about 15
+cycles to come down and dragged OTA1's input common mode 0.25 V below vcmi (0.085 V against 0.33 V),
+exactly the starvation that design review R1 warns of, from another cause (hand-run dc deck, 40 cycles,
+16:45). Fix: rst ties each OTA's outputs to vcm (two switches in sc1/sc2 instead of one across the
+outputs) and presets each OTA's CMFB control node to vbn (a new rst port on ota1/ota2), so the sense
+capacitors start at their steady-state charge. After it the outputs sit at 0.599 V through reset and the
+input common mode is within 1 mV of vcmi from the first cycle (same deck, 17:00).
+
+**6. The solver stepped over the comparator's regeneration.** To speed up the 230-cycle run, trtol = 20
+was tried. The StrongARM's outputs then stalled at 0.58 V for 5 ns on a 30 mV input, decided late on
+the collapsing input, and the loop ran away to the rails (hand-run dc deck, 16:55). Gear's method with a
+loose truncation-error bound damps a growing mode when the step is long. Fix: default trtol; the dc bench
+now checks every latched bit against the sign of the comparator's input (dc_post.py, row dc_decisions).
+
+**7. DAC data changed during integration (bench).** The settle and offset decks first moved the forced
+DAC data q on ck's rising edge, but phase 2 runs on past that edge by the clock generator's delay, so the
+DAC switched in the middle of an integration and x1 jumped by 0.7 V (hand-run offset deck, 17:30). Fix: q
+moves a quarter period into phase 1, while dp and dn are low.
+
+**8. Noise referred by the wrong gain (bench).** The first noise deck referred phase 2's output noise to
+the input by k1. That counts the OTA's noise gain 1/beta, which is not stored: the charge that Cs1 leaves
+on the virtual ground at the end of phase 2 is Cs1 times the virtual ground's voltage, so the virtual
+ground's noise is already input-referred. It also integrated the kit's flicker noise, whose corner lies
+near 1 MHz. Fix: phase 2 is read at the virtual grounds; each integral is S(10 MHz) 10 MHz plus the
+integral from 10 MHz to 10 GHz (thermal noise is flat below the 40 to 60 MHz loop bandwidth).
+
+**9. Operating point lost in mismatch samples.** In the first whole sign-off run (18:00) some ss_cold
+mismatch samples of the settle deck stopped before the transient: ngspice's operating-point search (gmin
+and source stepping) ended with NaN on every node, "trouble with node ibias". The same deck converged with
+either the MOS or the capacitor mismatch models alone. A 100 MOhm output resistance on the bench's bias
+current source (the pin can no longer be pushed without bound) cured two of four failing samples, not
+the others. Fix: the settle and offset decks start from power-up (uic: every node at 0 V, supplies on at
+t = 0) with rst high for four cycles instead of two; the bench source keeps its 100 MOhm.
+
+## Changes to the plan
+
+- **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
+  top and bottom, just as the comparator evaluates, and the switches' charge kicked y by 12 mV
+  differential for a 15 mV signal (38 mV common mode). The bottom plates are now driven by p2db: they
+  stay on u, x1, x2 through phase 1, the decision and the gap, and go to vcm with p2d.
+- **Reset.** As failure 5: outputs tied to vcm, CMFB control node preset to vbn; the OTAs gain an rst port.
+- **Bias.** vbn is the CMFB reference level of both OTAs; OTA1 does not use vbnc (its boosters set the
+  fold nodes). vcmi comes out at 0.33 V (tt), 0.39 V (ss_cold), 0.35 V (ss_hot), 0.27 V (ff_hot).
+- **Comparator clock.** cmpclk = NOR(ck, p1d, p2d): it evaluates from p1d falling until p2d rises, so the
+  comparator precharges while p2 holds the adder's top plates at vcm.
+- **Clock gap.** The gap is 5.7 ns (ff_hot) to 9.1 ns (ss_hot), set by long-channel delay stages that vary
+  little over corners; the plan's 3 ns at ff_hot is not needed.
+- **Input common mode.** The input must be driven balanced about vcm: Cs1 samples against vcmi and is
+  returned against references whose common mode is vcm, so the virtual grounds sit at
+  vcmi + vcm - (input common mode). The allowed input common mode is vcm +- 50 mV (README), and the
+  settling row is run at both edges at ss_cold (row settling_input_cm).
+- **Offset bench.** k1 is measured in the same run (a second 16-cycle window with 40 mV input) rather than
+  read from the netlist, so the offset is referred through the circuit's own gain.
+- **Noise floor.** Cs1 for the kT/C floor is measured from the phase-1 input admittance at 1 kHz; it
+  includes the bottom plate's parasitics (1.11 pF against 1.00 pF drawn), so the floor is a little low.
+
+## Simulation time (design review R7)
+
+- One 230-cycle dc run at tt: the three inputs ran in parallel in 35 min of wall time, 57 min of CPU in
+  all, about 19 min of CPU each, while up to 14 other ngspice runs shared the 8 cores (signoff sim dc
+  --at din=-0.5,0,0.5, 17:05 to 17:40). The same deck runs 40 cycles in 2.5 min (hand run, 16:58, two
+  runs at once). reltol 1e-4 took twice as long (10 cycles in 98 s against 53 s at 1e-3).
+- The whole CI run: see the README's results table, which names that run and its wall time.
+
+## Open
+
+- Noise: 26.6 uV at tt, 85 C (hand-run noise deck, 17:45), over the 25 uV limit; the OTA's sampled share
+  is 24.9 uV against the 12 uV budget, the kT/C share 9.3 uV. The virtual ground's sampled variance is
+  about kT gamma nf beta / C_L and does not depend on the OTA's gm: the OTA runs at 55 to 75 MHz where
+  about 20 MHz would settle, so the route is more load (C_L) or a lower noise factor (sink and source gm
+  against the pair's), with the power and settling rows kept.
+- OTA1's swing at ss_hot is 130 mV per side to half gain (target 250 mV), OTA2's 180 mV (row 200 mV): the
+  PMOS sources' drains sit 0.22 V below vdd at ss and the fold nodes 0.30 to 0.36 V above ground.
+- The OTAs carry a 0 V source (Vbrk) at the CMFB loop's break point for the ota1_cm bench; it moves into
+  the bench before the cell is drawn.
