@@ -94,6 +94,12 @@ t = 0) with rst high for four cycles instead of two; the bench source keeps its 
   all, about 19 min of CPU each, while up to 14 other ngspice runs shared the 8 cores (signoff sim dc
   --at din=-0.5,0,0.5, 17:05 to 17:40). The same deck runs 40 cycles in 2.5 min (hand run, 16:58, two
   runs at once). reltol 1e-4 took twice as long (10 cycles in 98 s against 53 s at 1e-3).
+- In the first whole sign-off run (signoff run, 17:44 to about 18:50, eight runs at once) each of the three
+  230-cycle dc runs took 22 to 23 min of wall time: over the plan's 20 min per run, within CI's limit only
+  because nothing else of that length runs beside them yet. The model_agreement runs (twelve more) will
+  not fit beside them as they stand: before the model's issue builds agree, the dc deck needs to run
+  faster (fewer saved nodes are already in; a shorter start-up window or a looser reltol are the next
+  candidates, each checked against a reltol 1e-4 run).
 - The whole CI run: see the README's results table, which names that run and its wall time.
 
 ## Open
