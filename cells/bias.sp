@@ -14,9 +14,9 @@
 * Branch currents: 10 (bench) + 5 x 5 uA.
 .subckt bias ibias vbp vbpc vbn vbnc vcmi vdd vss
 
-* The bench current into two self-cascode sink units (5 uA each) at the ibias pin, decoupled on chip.
-xun0  ibias ibias na  vss sg13_lv_nmos w=10u l=1u ng=2 ; two unit tops, 5u fingers
-xln0  na    ibias vss vss sg13_lv_nmos w=5u  l=4u ng=2 ; two unit bottoms, 2.5u fingers
+* The bench current into a plain diode at the ibias pin, decoupled on chip. (A self-cascode unit pair here
+* stalled the transient solver on the pin node in some ss_cold mismatch samples: design notes.)
+xmn0  ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4 ; 10 uA at 1 uA/um, 2.5u fingers
 xc0i  ibias vss  cap_cmim w=18u l=18u             ; about 0.5 pF: the pin node carries only gates otherwise
 
 * vbn: a second diode-connected unit fed 5 uA from the PMOS reference. vbn is only the CMFB reference
@@ -27,15 +27,13 @@ xun5  vbn  vbn  ne  vss sg13_lv_nmos w=5u l=1u    ; unit top
 xln5  ne   vbn  vss vss sg13_lv_nmos w=2.5u l=4u  ; unit bottom
 xc0   vbn  vss  cap_cmim w=18u l=18u              ; about 0.5 pF
 
-* vbp: one sink unit (5 uA) into the PMOS reference diode.
-xun1  vbp  ibias nb  vss sg13_lv_nmos w=5u l=1u   ; unit top (its drain at vbp, the top cascodes the bottom)
-xln1  nb   ibias vss vss sg13_lv_nmos w=2.5u l=4u ; unit bottom
+* vbp: a 5 uA copy of the pin diode into the PMOS reference diode.
+xmn1  vbp  ibias vss vss sg13_lv_nmos w=5u l=2u ng=2 ; 5 uA copy of the pin diode
 xmp1  vbp  vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; PMOS reference: 5 uA, the contract device
 
-* vbpc: one sink unit (5 uA) through the PMOS cascode replica (w=10u l=0.5u, diode) whose source sits
+* vbpc: a 5 uA copy of the pin diode through the PMOS cascode replica (w=10u l=0.5u, diode) whose source sits
 * 0.15 V below vdd, set by a PMOS in triode gated by vbpc itself.
-xun2  vbpc ibias nc  vss sg13_lv_nmos w=5u l=1u   ; unit top
-xln2  nc   ibias vss vss sg13_lv_nmos w=2.5u l=4u ; unit bottom
+xmn2  vbpc ibias vss vss sg13_lv_nmos w=5u l=2u ng=2 ; 5 uA copy of the pin diode
 xmp2c vbpc vbpc pc  vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; cascode replica, 5 uA
 xmp2  pc   vbpc vdd vdd sg13_lv_pmos w=4u l=2u    ; triode: vdd - pc about 0.15 V
 

@@ -64,7 +64,13 @@ and source stepping) ended with NaN on every node, "trouble with node ibias". Th
 either the MOS or the capacitor mismatch models alone. A 100 MOhm output resistance on the bench's bias
 current source (the pin can no longer be pushed without bound) cured two of four failing samples, not
 the others. Fix: the settle and offset decks start from power-up (uic: every node at 0 V, supplies on at
-t = 0) with rst high for four cycles instead of two; the bench source keeps its 100 MOhm.
+t = 0) with rst high for four cycles instead of two; the bench source keeps its 100 MOhm. Even so one
+sample (offset deck with the planted fault, seed 14) stopped at 3.37 us with "timestep too small, trouble
+with node ibias". The pin's diode was a self-cascode unit pair (matching the OTAs' sinks); as a plain
+L = 2u diode the same sample ran through (hand run, 18:45). The pin diode and its two 5 uA copies are now
+plain L = 2u devices; the copies sit at a higher drain voltage than the diode, so the OTAs' currents read
++10 % (tt) to +17 % (ff_hot) above the contract and +0 to +2 % at ss (hand-run bias deck, 18:48). vbn
+keeps its own self-cascode unit diode, fed from the PMOS reference.
 
 ## Changes to the plan
 
