@@ -1,9 +1,9 @@
 * bias: cascode bias network of filterforward, from the 10 uA bench current (sourced into ibias, counted at
 * vdd by the benches). Every output is the gate of a diode-connected copy of the devices it biases, so the
 * OTAs' currents follow the bench current at every corner. Contract with ota1.sp and ota2.sp:
-*   vbn : gate of a diode-connected self-cascode sink unit (top w=5u l=1u over bottom w=2.5u l=4u, gates
-*         tied) at 5 uA. In the OTAs it is the SC CMFB's reference level: the sinks sit at vbn plus the
-*         output common-mode error.
+*   vbn : the gate voltage of a diode-connected self-cascode sink unit (top w=5u l=1u over bottom w=2.5u
+*         l=4u, gates tied) at 5 uA, matched by a plain w=2.5u l=5u diode. In the OTAs it is the SC CMFB's
+*         reference level: the sinks sit at vbn plus the output common-mode error.
 *   vbp : gate of a diode-connected sg13_lv_pmos w=5u l=2u (5 um fingers, source at vdd) at 5 uA.
 *   vbnc: 0.25 V plus the Vgs of an NMOS w=5u l=0.5u at 5 uA (ota2's folding cascodes; fold nodes at 0.25 V).
 *   vbpc: vdd - 0.15 V - |Vgs| of a diode-connected PMOS w=10u l=0.5u at 5 uA (the PMOS cascodes).
@@ -19,12 +19,13 @@
 xmn0  ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4 ; 10 uA at 1 uA/um, 2.5u fingers
 xc0i  ibias vss  cap_cmim w=18u l=18u             ; about 0.5 pF: the pin node carries only gates otherwise
 
-* vbn: a second diode-connected unit fed 5 uA from the PMOS reference. vbn is only the CMFB reference
+* vbn: a diode fed 5 uA from the PMOS reference. vbn is only the CMFB reference
 * level, so its own node (decoupled against the refresh caps' charge every phase 2) is worth 5 uA; a resistor
 * from the pin (an RC filter) stalled the transient solver on the pin node (rppd's model).
 xmp0  vbn  vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
-xun5  vbn  vbn  ne  vss sg13_lv_nmos w=5u l=1u    ; unit top
-xln5  ne   vbn  vss vss sg13_lv_nmos w=2.5u l=4u  ; unit bottom
+xmn5  vbn  vbn  vss vss sg13_lv_nmos w=2.5u l=5u ; plain long diode: within -9 to +5 mV of a sink unit's
+*                                                   diode voltage at 5 uA over the corners (a diode-connected
+*                                                   self-cascode unit stalled the transient solver: design notes)
 xc0   vbn  vss  cap_cmim w=18u l=18u              ; about 0.5 pF
 
 * vbp: a 5 uA copy of the pin diode into the PMOS reference diode.

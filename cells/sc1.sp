@@ -12,7 +12,7 @@
 * meanwhile, so its sense caps start at their steady-state charge); it does not short Ci1, which keeps
 * vcm - vcmi.
 * Convention: vgp goes to OTA1's inverting input (inn), vgn to its inp; outp/outn are the OTA outputs.
-* Switch types: TG for every node that swings over 0.2 to 1.0 V (input, DAC, output short); NMOS-only
+* Switch types: TG for every node that swings over 0.2 to 1.0 V (input, DAC, outputs to vcm); NMOS-only
 * (swn) for nodes at vcmi (top plates, virtual grounds).
 .subckt sc1 inp inn vgp vgn outp outn vrefp vrefn vcm vcmi p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb
 + vdd vss
@@ -32,7 +32,7 @@ xdpp bp vrefp dp dpb vdd vss tg wn=6u wp=12u lnm=0.3u lpm=0.3u ; D = 1: Cs1p to 
 xdpn bn vrefn dp dpb vdd vss tg wn=6u wp=12u lnm=0.3u lpm=0.3u ; D = 1: Cs1n to vrefn
 xdnp bp vrefn dn dnb vdd vss tg wn=6u wp=12u lnm=0.3u lpm=0.3u ; D = 0: Cs1p to vrefn
 xdnn bn vrefp dn dnb vdd vss tg wn=6u wp=12u lnm=0.3u lpm=0.3u ; D = 0: Cs1n to vrefp
-* --- reset: virtual grounds to vcmi, outputs shorted (Ci1 not shorted: the PMOS pair stays at vcmi)
+* --- reset: virtual grounds to vcmi, outputs to vcm (Ci1 not shorted: the PMOS pair stays at vcmi)
 xrvp vgp vcmi rst vss swn w=1u l=0.3u ; reset only, many cycles: 2.8 kOhm at 0.33 V is plenty; small W keeps vg clean
 xrvn vgn vcmi rst vss swn w=1u l=0.3u ; same as xrvp
 xrop outp vcm rst rstb vdd vss tg wn=2u wp=4u lnm=0.3u lpm=0.3u ; reset: output to vcm (mid-rail): L = 0.3u, about 7 kOhm at ss_cold, ample for reset

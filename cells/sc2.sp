@@ -4,9 +4,9 @@
 * Input is x1 (OTA1 output, 0.6 V +- 0.25 V per side, 0.35 to 0.85 V). No DAC: in phase 2 both bottom
 * plates go to vcm (p2d). Phase 1: bottom to inp/inn (p1d), top to vcmi (p1). Phase 2: top to vgp/vgn (p2).
 * p1 opens before p1d and p2 before p2d: only the top-plate switches inject, at vcmi, a signal-independent
-* charge cancelled differentially. Reset as sc1: vg to vcmi, outp shorted to outn, Ci2 not shorted.
-* Switch types: TG for the bottom plates (0.35 to 0.85 V, and vcm = 0.6 V at mid-rail) and the output
-* short; NMOS-only (swn) at vcmi.
+* charge cancelled differentially. Reset as sc1: vg to vcmi, outputs to vcm, Ci2 not shorted.
+* Switch types: TG for the bottom plates (0.35 to 0.85 V, and vcm = 0.6 V at mid-rail) and the outputs'
+* reset to vcm; NMOS-only (swn) at vcmi.
 .subckt sc2 inp inn vgp vgn outp outn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 * --- phase 1, bottom plates to x1 (TG, half the Cs1 switch for a quarter of the capacitor: about 4.8 kOhm
 * worst at ss_cold, tau 1.2 ns; the OTA1 output it loads settles much slower than that)
