@@ -8,7 +8,4 @@ vrp   vrefp 0 {vrefp}
 vrn   vrefn 0 {vrefn}
 vcm   vcm   0 {vcm}
 iib   vdd   ibias {ibias}
-* the bench source's output resistance: it keeps the pin bounded while an operating point is searched
-* (6 nA, 0.06 % of the bias current)
-rib   vdd   ibias 100meg
 vrst  rst   0 PWL(0 {vdd} {(ncrst+0.25)/fclk} {vdd} {(ncrst+0.25)/fclk+0.5n} 0)

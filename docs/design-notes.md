@@ -72,6 +72,28 @@ plain L = 2u devices; the copies sit at a higher drain voltage than the diode, s
 +10 % (tt) to +17 % (ff_hot) above the contract and +0 to +2 % at ss (hand-run bias deck, 18:48). vbn
 keeps its own self-cascode unit diode, fed from the PMOS reference.
 
+**10. The vbn diode stalled the whole-modulator runs.** The first CI run on a clean clone (19:00 to 19:20,
+stopped early) lost the dc run at din = +0.5 at 23.2 us ("timestep too small, trouble with node
+xdut.xbias.ne", the inner node of vbn's self-cascode unit diode) and the power run at 8.0 us ("trouble with
+node xdut.vbn"). The power deck cut to 9 us failed the same way by hand and ran through with any of: a plain
+diode at vbn, 50 fF on the inner node, or `.option rshunt=1e12` (hand runs, 19:22). Two failures (9 and
+10) now point at the same cause: a diode-connected self-cascode pair, whose inner node has almost no
+capacitance and sits in deep triode, is stiff for ngspice's PSP devices. Fix: vbn is a plain w=2.5u l=5u
+diode, which gives the unit diode's voltage within -9 to +5 mV over the four corners (hand-run deck,
+19:23); no diode-connected self-cascode pair is left in the design. The OTAs' sinks stay self-cascoded
+(their gates are driven, not diode-connected).
+The second clean-clone CI run (19:24 to 19:50, stopped) then lost two of the three dc runs, at 37 us and
+50 us, with "timestep too small, trouble with node ibias": the plain diode at the pin, fed by the ideal
+bench source. So the stall moves with the structure. Next attempt, on the solver: `.options rshunt=1e12`
+in the dc and power decks (it had cured the power deck's stall by hand). It made it worse: both dc runs
+at +-0.5 stopped at the same instant, 15.84 us, on node ibias (signoff sim dc, 19:51). Reading the runs
+again: every dc run before 18:00 (six) ran through, and five of nine after it stalled; at 18:00 the
+bench's bias source had gained a 100 MOhm output resistance (failure 9). That resistor is now only in the
+settle and offset decks (which ran their 30 samples each through with it, CI run of 19:24), and the dc and
+power decks are back to the ideal source with no rshunt. The cause of the stalls is not understood: the
+bias block alone, with the same source, runs 30 us through; the stall needs the whole modulator. Result of
+this attempt: README, results table (the run it names).
+
 ## Changes to the plan
 
 - **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
