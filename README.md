@@ -38,13 +38,13 @@ project's machine:
 - S1: `signoff sim` of one bench, 19:51 to 20:00 (ota2, comp, switch at four corners; offset at four
   corners without mismatch; settle at ss_cold with the input common mode at vcm -+ 50 mV).
 - S2: `signoff sim signoff/filterforward.toml dc --corner tt --at din=-0.5,0,0.5` and power at tt, from
-  20:05, after the last change to the dc and power decks (design notes, failure 10).
+  20:18, after the last change to the dc and power decks (reltol 1e-4; design notes, failure 10).
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
 | dc_error | at most 1 % FS | DC_ERR | tt, din = DC_WHERE | S2 | DC_STATUS |
 | dc_decisions (project) | at most 0 | DC_DEC wrong decisions | tt | S2 | DC_DEC_STATUS |
-| power | at most 350 uW | 205.0 uW | tt | S2 | met (schematic) |
+| power | at most 350 uW | 204.2 uW | tt | S2 | met (schematic) |
 | ota1_gain | at least 55 dB | 65.7 dB | ff_hot | C2 | met (schematic) |
 | ota1_ugf | at least 20 MHz | 58.1 MHz | ss_hot | C2 | met (schematic) |
 | ota1_pm | at least 60 deg | 76.3 deg | ff_hot | C2 | met (schematic) |

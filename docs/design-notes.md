@@ -89,10 +89,12 @@ in the dc and power decks (it had cured the power deck's stall by hand). It made
 at +-0.5 stopped at the same instant, 15.84 us, on node ibias (signoff sim dc, 19:51). Reading the runs
 again: every dc run before 18:00 (six) ran through, and five of nine after it stalled; at 18:00 the
 bench's bias source had gained a 100 MOhm output resistance (failure 9). That resistor is now only in the
-settle and offset decks (which ran their 30 samples each through with it, CI run of 19:24), and the dc and
-power decks are back to the ideal source with no rshunt. The cause of the stalls is not understood: the
-bias block alone, with the same source, runs 30 us through; the stall needs the whole modulator. Result of
-this attempt: README, results table (the run it names).
+settle and offset decks (which ran their 30 samples each through with it, CI run of 19:24). Without it the
+dc run at +0.5 still stopped, at 50.2029 us on node ibias (signoff sim dc, 20:05): the same instant as the
+din = -0.5 run of the 19:24 CI run, so the stall does not depend on the input and the resistor was not its
+cause. Last attempt, the kit notes' cure: the dc and power decks set reltol 1e-4 (twice the run time). The
+cause is not understood: the bias block alone, with the same source, runs 30 us through; the stall needs
+the whole modulator. Result: README, results table (run S2).
 
 ## Changes to the plan
 
