@@ -39,11 +39,15 @@ project's machine:
   corners without mismatch; settle at ss_cold with the input common mode at vcm -+ 50 mV).
 - S2: `signoff sim signoff/filterforward.toml dc --corner tt --at din=-0.5,0,0.5` and power at tt, from
   20:18, after the last change to the dc and power decks (reltol 1e-4; design notes, failure 10).
+- W1: the first whole `signoff run` (17:44 to 18:35) in the working tree, with an earlier bias block (a
+  self-cascode diode at the ibias pin, no source resistance) and the dc deck at reltol 1e-3; its three dc
+  runs ran through. No dc figure of the circuit as submitted exists yet: S2 was still running (past 32 min,
+  no stall) when the session stopped; CI's run makes them.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
-| dc_error | at most 1 % FS | DC_ERR | tt, din = DC_WHERE | S2 | DC_STATUS |
-| dc_decisions (project) | at most 0 | DC_DEC wrong decisions | tt | S2 | DC_DEC_STATUS |
+| dc_error | at most 1 % FS | 0.06 % (din -0.5), 0.00 % (0), 0.04 % (+0.5) | tt | W1 | met (schematic) in W1; S2 at reltol 1e-4 had run 30 min without a stall when the session stopped, no figure yet |
+| dc_decisions (project) | at most 0 | 0 wrong decisions | tt | W1 | met (schematic) in W1; S2 as dc_error |
 | power | at most 350 uW | 204.2 uW | tt | S2 | met (schematic) |
 | ota1_gain | at least 55 dB | 65.7 dB | ff_hot | C2 | met (schematic) |
 | ota1_ugf | at least 20 MHz | 58.1 MHz | ss_hot | C2 | met (schematic) |
