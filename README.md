@@ -41,13 +41,13 @@ project's machine:
   20:18, after the last change to the dc and power decks (reltol 1e-4; design notes, failure 10).
 - W1: the first whole `signoff run` (17:44 to 18:35) in the working tree, with an earlier bias block (a
   self-cascode diode at the ibias pin, no source resistance) and the dc deck at reltol 1e-3; its three dc
-  runs ran through. No dc figure of the circuit as submitted exists yet: S2 was still running (past 32 min,
-  no stall) when the session stopped; CI's run makes them.
+  runs ran through (dc_error 0.06 % worst, no wrong decision). S2's three dc runs took 35 min each, four
+  runs at once, and none stalled.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
-| dc_error | at most 1 % FS | 0.06 % (din -0.5), 0.00 % (0), 0.04 % (+0.5) | tt | W1 | met (schematic) in W1; S2 at reltol 1e-4 had run 30 min without a stall when the session stopped, no figure yet |
-| dc_decisions (project) | at most 0 | 0 wrong decisions | tt | W1 | met (schematic) in W1; S2 as dc_error |
+| dc_error | at most 1 % FS | 0.00 % at each of din -0.5, 0, +0.5 (means -0.5, 0, 0.5) | tt | S2 | met (schematic) |
+| dc_decisions (project) | at most 0 | 1 wrong decision of 196 judged | tt, din +0.5 | S2 | **missed** (pending; 0 at din -0.5 and 0) |
 | power | at most 350 uW | 204.2 uW | tt | S2 | met (schematic) |
 | ota1_gain | at least 55 dB | 65.7 dB | ff_hot | C2 | met (schematic) |
 | ota1_ugf | at least 20 MHz | 58.1 MHz | ss_hot | C2 | met (schematic) |

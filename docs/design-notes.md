@@ -94,9 +94,10 @@ dc run at +0.5 still stopped, at 50.2029 us on node ibias (signoff sim dc, 20:05
 din = -0.5 run of the 19:24 CI run, so the stall does not depend on the input and the resistor was not its
 cause. Last attempt, the kit notes' cure: the dc and power decks set reltol 1e-4 (twice the run time). The
 cause is not understood: the bias block alone, with the same source, runs 30 us through; the stall needs
-the whole modulator. Result: the three dc runs at reltol 1e-4 had run 32 min (20:18 to 20:50), without a
-stall, when the session stopped; power at reltol 1e-4 ran through (204 uW). At this tolerance each dc run
-takes over 32 min beside three others, so CI's whole run will be longer than the 75 min measured before.
+the whole modulator. Result: the three dc runs at reltol 1e-4 ran through in 35 min each, four runs at
+once (20:18 to 20:52): dc_error 0.00 % at all three inputs; one wrong decision of 196 at din +0.5 (row
+dc_decisions, pending). power ran through (204 uW). At this tolerance CI's whole run will be longer than
+the 75 min measured before.
 
 ## Changes to the plan
 
