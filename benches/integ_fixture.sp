@@ -2,6 +2,9 @@
 * (included by them). bias, clkgen, integ1, integ2 and the adder are the product's cells, so integ1 sees its
 * phase-1 loads (Cs2 through sc2 and ota2, the adder's C1, its CMFB) and the real clock phases; the DAC
 * data q/qb are forced by the including deck (nodes q, qb), as are the inputs inp/inn. No comparator.
+* the bench bias source's output resistance: it keeps the pin bounded while the solver starts (6 nA,
+* 0.06 % of the bias current)
+rib   vdd   ibias 100meg
 xbias ibias vbp vbpc vbn vbnc vcmi vdd vss bias
 xclk  ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vdd vss clkgen
 erstb rstb 0 vdd rst 1

@@ -13,9 +13,6 @@
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-* the bench bias source's output resistance: it keeps the pin bounded while the solver starts (6 nA,
-* 0.06 % of the bias current)
-rib   vdd   ibias 100meg
 .param ncrst=4 nwin=8
 vck  ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 * DAC data: 1 in even cycles, 0 in odd ones; q moves a quarter period into phase 1, while the DAC

@@ -13,9 +13,6 @@
 .include ../cells/integ2.sp
 .include supplies.sp
 .include integ_fixture.sp
-* the bench bias source's output resistance: it keeps the pin bounded while the solver starts (6 nA,
-* 0.06 % of the bias current)
-rib   vdd   ibias 100meg
 .param ncrst=4 nstep=8 icm=0
 * clock: as clocked until ts1, held high until ts2 (phase-1 stretch), then the delayed clock ckb
 .param ts1=1 ts2=1 tdb=1
