@@ -17,7 +17,11 @@
 * The bench current into a plain diode at the ibias pin, decoupled on chip. (A self-cascode unit pair here
 * stalled the transient solver on the pin node in some ss_cold mismatch samples: design notes.)
 xmn0  ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4 ; 10 uA at 1 uA/um, 2.5u fingers
-xc0i  ibias vss  cap_cmim w=18u l=18u             ; about 0.5 pF: the pin node carries only gates otherwise
+xc0i  vss ibias vss vss sg13_lv_nmos w=10u l=10u    ; MOS capacitor, 1.1 pF at 0.5 V (0.96 pF at 0.3 V, tt,
+*                                                   ac hand run): decouples the pin, which carries only gates
+*                                                   otherwise. A cap_cmim here (its model's 55 mOhm series
+*                                                   resistor on a node fed by an ideal current source) stalled
+*                                                   the transient solver on this node (design notes, failure 11)
 
 * vbn: a diode fed 5 uA from the PMOS reference. vbn is only the CMFB reference
 * level, so its own node (decoupled against the refresh caps' charge every phase 2) is worth 5 uA; a resistor

@@ -6,9 +6,10 @@
 * Slow inverters use L = 1 um devices into L = 2 um MOS capacitors: their delay varies little over corners
 * (ss_hot slowest). Measured (benches/comp.sp): gap 6.1 ns tt, 7.2 ss_cold, 9.1 ss_hot, 5.7 ff_hot;
 * p1 -> p1d 1.3, 1.5, 2.0, 1.2 ns; each phase high for 184 ns (ss_hot) to 188 ns.
-* cmpclk = NOR(ck, p1d, p2d) logically: it rises with p1d falling at the end of phase 1 (comparator
-* evaluates), and falls when p2d rises (comparator precharges while p2 holds the adder's top
-* plates at vcm, so its precharge kick is absorbed there), staying low through phase 1.
+* cmpclk = NOR(ck, p1d delayed, p2d) logically: it rises 1.5 ns (tt) to 1.8 ns (ss_cold) after p1d falls
+* at the end of phase 1 (comparator evaluates; benches/comp.sp), and falls when p2d rises (comparator
+* precharges while p2 holds the adder's top plates at vcm, so its precharge kick is absorbed there),
+* staying low through phase 1.
 * Loads assumed: 200 fF on p1, p1b, p2, p2b; 300 fF on p1d, p1db, p2d, p2db; one StrongARM on cmpclk.
 .subckt clkgen ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vdd vss
 * ck input inverter (phase-2 NAND and cmpclk gate input); ck itself drives the phase-1 NAND
@@ -93,11 +94,19 @@ XMbn3_2 p2d n2d vss vss sg13_lv_nmos w=2u l=0.13u
 XMbp4_2 p2db d3_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMbn4_2 p2db d3_2 vss vss sg13_lv_nmos w=2u l=0.13u
 * cmpclk from the delayed phases at their loads, so that it can only rise after p1d has fallen and only
-* fall after p2d has risen: x = NOR(p1d, p2d); cmpclk = x AND ckb (ckb keeps it low in the other gap,
-* from p2d falling to p1d rising). Three small stages: cmpclk rises about 0.1 to 0.2 ns after p1d falls.
-XMxp1 xo  p1d vdd vdd sg13_lv_pmos w=1u l=0.13u
+* fall after p2d has risen: x = NOR(p1dl, p2d); cmpclk = x AND ckb (ckb keeps it low in the other gap,
+* from p2d falling to p1d rising). p1dl is p1d through two slow inverters: the comparator evaluates about
+* 1 ns after p1d falls, when the OTA outputs (the adder's bottom plates) have recovered from the kick of
+* the phase-1 switches opening at p1 and p1d (a 3 mV dip of y at tt flipped a 2.4 mV decision: design notes).
+XMl1p p1dx p1d vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMl1n p1dx p1d vss vss sg13_lv_nmos w=0.3u l=1u
+XCl1n vss p1dx vss vss sg13_lv_nmos w=0.7u l=1u
+XMl2p p1dl p1dx vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMl2n p1dl p1dx vss vss sg13_lv_nmos w=0.3u l=1u
+XCl2n vss p1dl vss vss sg13_lv_nmos w=0.7u l=1u
+XMxp1 xo  p1dl vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMxp2 xnr p2d xo  vdd sg13_lv_pmos w=1u l=0.13u
-XMxn1 xnr p1d vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMxn1 xnr p1dl vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMxn2 xnr p2d vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMcp1 cn xnr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMcp2 cn ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
