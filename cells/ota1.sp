@@ -24,7 +24,7 @@
 * tail: 50 uA at 1 uA/um, L=2u, 5 um fingers
 XMt   ts   vbp  vdd  vdd  sg13_lv_pmos w=50u l=2u ng=10
 * input pair: 25 uA each, moderate inversion (gm ~0.4 mS); W L = 12 um^2 -> 0.64 mV/device; L=0.375u
-* for low |Vgs| (headroom at ss_cold) while keeping the UGF (60-80 MHz) below the booster/fold-node
+* for low |Vgs| (headroom at ss_cold) while keeping the UGF (35-48 MHz with the load capacitor) below the booster/fold-node
 * doublet (PM >= 70 deg at ff_hot); bulk to the common source (own n-well)
 XM1   f1   inp  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8
 XM2   f2   inn  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8
@@ -44,7 +44,7 @@ XMc2  outp gb2  f2   vss  sg13_lv_nmos w=15u l=0.5u ng=3
 * boosters: common-source NMOS sensing the fold node (which then sits at its Vgs, 0.21 V at ff_hot to
 * 0.36 V at ss_cold; smaller Vgs leaves the sink tops in triode and costs PM at ff_hot),
 * ~2.5 uA from an L=2u PMOS at vbp; gain ~30 (tt), unity gain ~100 MHz, between the closed-loop bandwidth
-* (~60 MHz) and the fold-node pole
+* (~40 MHz) and the fold-node pole
 XMb1  gb1  f1   vss  vss  sg13_lv_nmos w=3u l=1u
 XMb2  gb2  f2   vss  vss  sg13_lv_nmos w=3u l=1u
 XMbl1 gb1  vbp  vdd  vdd  sg13_lv_pmos w=2.5u l=2u
@@ -56,6 +56,11 @@ XMp2  s2   vbp  vdd  vdd  sg13_lv_pmos w=15u l=2u ng=3
 * at half the reference density their |Vgs| is ~30 mV lower, so the source drains sit ~0.18 V below vdd
 XMpc1 outn vbpc s1   vdd  sg13_lv_pmos w=60u l=0.5u ng=12
 XMpc2 outp vbpc s2   vdd  sg13_lv_pmos w=60u l=0.5u ng=12
+* load capacitor, differential: about 0.3 pF (w=l=14u), 0.6 pF more on each output's differential-mode
+* load. The virtual ground's sampled noise is about kT gamma nf beta / C_L whatever the OTA's gm, so the load
+* sets it (design notes, failure 13): input-referred noise 17 to 20 uV against 25 uV, UGF 35 to 48 MHz
+* (ss_hot lowest, target 30 MHz), PM 84 deg or more. w=l=20u gave 16.9 uV but 24.8 MHz at ss_hot.
+XCl   outp outn cap_cmim w=14u l=14u
 * --- SC CMFB ---
 * loop-break point for the CM bench (0 V): sense node cmc drives the CMFB sink gates cmg
 Vbrk  cmg  cmc  0

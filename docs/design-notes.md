@@ -99,6 +99,34 @@ once (20:18 to 20:52): dc_error 0.00 % at all three inputs; one wrong decision o
 dc_decisions, pending). power ran through (204 uW). At this tolerance CI's whole run will be longer than
 the 75 min measured before.
 
+**11. The stall's cause: a cap_cmim on the bias pin.** CI's run of the submission above (clean machine,
+3249 s) ran every spec bench through, but the planted offset fault's rerun lost 5 of 30 ss_cold samples
+of the offset deck ("timestep too small, trouble with node ibias"), so the fault check could not judge
+and failed. The fault's deck reproduced here: samples 6 and 7 stopped at 8.40 us and 10.36 us (signoff
+sim offset --samples 8 on a patched copy, 21:50). On sample 6's deck, by hand (21:58 to 22:02): itl4 = 100
+stopped at the same instant; reltol 1e-4 ran through at twice the time; so did each of: the pin's
+cap_cmim replaced by an ideal 0.5 pF, removed, or replaced by an NMOS gate capacitor; sample 7 ran
+through with the MOS capacitor too. The kit's cap_cmim is a subcircuit with a 55 mOhm resistor in series
+with its capacitor; on a node fed only by an ideal current source and MOS gates, Newton's iteration
+failed at that node even at a 1e-20 s step. Every stall of failures 9 and 10 was on this node or on
+vbn's self-cascode diode beside it. Fix: the pin is decoupled by an NMOS gate capacitor w=10u l=10u
+(1.1 pF at 0.5 V, tt, hand-run ac deck), the usual device for bias decoupling. The other cap_cmim
+decouplers (vbn, vcmi) are fed by MOS current sources and are kept; the dc and power decks keep reltol
+1e-4 (changing them back is a separate step, with its own runs).
+
+**12. One wrong decision at din = +0.5: the comparator evaluated in the switches' kick.** In the dc run
+at +0.5 (signoff sim dc, 20:18 to 20:52) cycle 181 latched 0 with y = +2.42 mV held on the adder. The
+saved waveform shows why: p1 and p1d falling (about 6.2 and 7.8 ns after ck falls) open the phase-1
+switches and kick the integrators' outputs; through the adder's 8 and 16 weights y moves by -1.2 mV and
+then -2.9 mV, for about 1 ns each (read from y: x1 and x2 are y's only inputs that move then, since u is
+the bench's ideal source and the adder's own switches do not switch); cmpclk rose 0.2 ns after p1d, so the
+StrongARM integrated y while it was at -0.5 to +1 mV and decided 0. y was back within 0.5 mV of its held
+value 1.2 ns after p1d fell. Fix: cmpclk's rising edge follows p1d through two slow inverters (L = 1u),
+so the comparator evaluates 1.5 ns (tt) to 1.8 ns (ss_cold) after p1d. The comparator's deadline margin
+(half the clock gap less the decision) falls from 2.31 to 0.94 ns at its worst corner, ss_cold (signoff
+sim comp at four corners, 22:03 to 22:05); the 1 mV decision times (0.35 to 0.88 ns) and the error
+count (0) are as before.
+
 ## Changes to the plan
 
 - **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
@@ -144,5 +172,15 @@ the 75 min measured before.
   against the pair's), with the power and settling rows kept.
 - OTA1's swing at ss_hot is 130 mV per side to half gain (target 250 mV), OTA2's 180 mV (row 200 mV): the
   PMOS sources' drains sit 0.22 V below vdd at ss and the fold nodes 0.30 to 0.36 V above ground.
+- OTA2 swing, attempt 1 (ota2 deck at ss_hot by hand, eight variants, 22:12 to 22:20). Base: 174.8 mV
+  per side to half gain, a0 53.7 dB, fold node 0.306 V, PMOS source drains 0.858 V; the gain stays above
+  the plan's 40 dB out to 219 mV per side (swing40_mv). Matching the PMOS cascodes' finger density to
+  their replica (w=10u ng=2) lifts the PMOS drains by 32 mV but the swing by only 3 mV: the low side
+  limits. Lowering the fold node (vbnc's triode device w=0.6u -> 0.8u, 1u) trades the swing for the centre
+  gain: 196.4 mV at a0 48.4 dB, and 212.4 mV at a0 44.3 dB, where the 40 dB swing falls to 196 mV. The
+  last passes the row only because its half-gain point moved down with its gain; it is a weaker OTA
+  (less gain at the centre and at 200 mV per side), so it was not taken. Wider NMOS cascodes with their replica
+  (w=10u, 20u) raised the fold node and lost swing (168 to 180 mV). Not met; the fold sinks' saturation
+  (self-cascode at 15 uA) sets the low side, and the next attempt is the sinks' size and current.
 - The OTAs carry a 0 V source (Vbrk) at the CMFB loop's break point for the ota1_cm bench; it moves into
   the bench before the cell is drawn.
