@@ -1,11 +1,15 @@
 * ota1: first-integrator OTA. Fully differential folded cascode: PMOS input pair, gain-boosted NMOS folding
 * cascodes, self-cascoded NMOS sinks, cascoded PMOS current sources on top, switched-capacitor CMFB on the sinks.
-* Currents (tt): tail 50 uA, pair 25 uA each, each folding branch 15 uA, each sink 40 uA (all under the
-* CMFB), boosters 2 x 2.5 uA: about 83 uA from vdd (100 uW at 1.2 V). Gain: the kit's long NMOS have
-* VA ~2 V whatever L, so a plain L=2u sink (20 uS at 40 uA) under a plain L=0.5u cascode capped the gain
-* near 47 dB (53 dB at ss_hot with self-cascoded sinks); the boosters give 65 to 73 dB.
-* Noise/offset (tt): gm pair 0.43 mS, sink (bottom device) 0.26 mS, PMOS source 0.11 mS: noise factor
-* about 1.9; offset sigma about 1.0 mV (pair 0.64 mV/device, sinks 0.44 x 0.6, sources 0.40 x 0.26).
+* Currents (tt): tail 50 uA, pair 25 uA each, each folding branch 30 uA, each sink 55 uA (all under the
+* CMFB), boosters 2 x 2.5 uA: about 115 uA from vdd (ota1_ac bench: 126 uA with the bias copies).
+* Each sink carries more than the whole tail (55 against 50 uA), so a fully switched pair never starves a
+* folding cascode: with 40 uA sinks the fold node rose to 0.9 V at each phase-2 step, the booster's output
+* fell to 0 V, and its recovery stopped the transient solver (design notes, failure 14).
+* Gain: the kit's long NMOS have VA ~2 V whatever L, so a plain L=2u sink under a plain L=0.5u cascode
+* capped the gain near 47 dB; with self-cascoded sinks and the boosters: 62 to 67 dB (ota1_ac).
+* Noise/offset (tt, estimates scaled from the 40 uA design by current): gm pair 0.43 mS, sink (bottom
+* device) about 0.36 mS, PMOS source about 0.22 mS: noise factor about 2.3; offset sigma about 1.0 mV
+* (pair 0.64 mV/device, sinks 0.37 x 0.84, sources 0.28 x 0.5).
 * Polarity: inn is inverting towards outp, inp towards outn (A = v(outp,outn)/v(inp,inn) > 0), so the
 * integrator puts vgp on inn with Ci1p between vgp and outp.
 * Bias contract (cells/bias.sp):
@@ -24,23 +28,23 @@
 * tail: 50 uA at 1 uA/um, L=2u, 5 um fingers
 XMt   ts   vbp  vdd  vdd  sg13_lv_pmos w=50u l=2u ng=10
 * input pair: 25 uA each, moderate inversion (gm ~0.4 mS); W L = 12 um^2 -> 0.64 mV/device; L=0.375u
-* for low |Vgs| (headroom at ss_cold) while keeping the UGF (35-48 MHz with the load capacitor) below the booster/fold-node
-* doublet (PM >= 70 deg at ff_hot); bulk to the common source (own n-well)
+* for low |Vgs| (headroom at ss_cold) while keeping the UGF (34 to 45 MHz with the load capacitor) below
+* the booster/fold-node doublet (PM >= 70 deg at ff_hot); bulk to the common source (own n-well)
 XM1   f1   inp  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8
 XM2   f2   inn  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8
-* sinks: 8 self-cascode units per side (40 uA), ALL under the CMFB (gate cmg): a sink part at vbn would
+* sinks: 11 self-cascode units per side (55 uA), ALL under the CMFB (gate cmg): a sink part at vbn would
 * have to stay below the total at every bias error, and in weak inversion at ss_cold +30 mV on vbn (or vbp)
 * is a factor 3 in current, which broke a 30/10 split. vbn is now only the SC reference level:
-* output CM - vcm = cmg - vbn (about the bias error). Bottom devices set the current (W L = 80 um^2 per
-* side); top devices cascode them (gds ~6 uS at 40 uA with the drain at 0.30 V, ~9 uS at 0.25 V).
-XU1   f1   cmg  m1   vss  sg13_lv_nmos w=40u l=1u ng=8
-XL1   m1   cmg  vss  vss  sg13_lv_nmos w=20u l=4u ng=8
-XU2   f2   cmg  m2   vss  sg13_lv_nmos w=40u l=1u ng=8
-XL2   m2   cmg  vss  vss  sg13_lv_nmos w=20u l=4u ng=8
-* NMOS folding cascodes: 15 uA at 1 uA/um, L=0.5u (fold-node pole well above the UGF); f1 feeds outn.
+* output CM - vcm = cmg - vbn (about the bias error). Bottom devices set the current (W L = 110 um^2 per
+* side); top devices cascode them (in the 40 uA design: gds ~6 uS with the drain at 0.30 V, ~9 uS at 0.25 V).
+XU1   f1   cmg  m1   vss  sg13_lv_nmos w=55u l=1u ng=11
+XL1   m1   cmg  vss  vss  sg13_lv_nmos w=27.5u l=4u ng=11
+XU2   f2   cmg  m2   vss  sg13_lv_nmos w=55u l=1u ng=11
+XL2   m2   cmg  vss  vss  sg13_lv_nmos w=27.5u l=4u ng=11
+* NMOS folding cascodes: 30 uA at 1 uA/um, L=0.5u (fold-node pole well above the UGF); f1 feeds outn.
 * Gain-boosted: the kit's NMOS give gm/gds ~15-20 at L=0.5u, so a plain cascode left 53 dB at ss_hot.
-XMc1  outn gb1  f1   vss  sg13_lv_nmos w=15u l=0.5u ng=3
-XMc2  outp gb2  f2   vss  sg13_lv_nmos w=15u l=0.5u ng=3
+XMc1  outn gb1  f1   vss  sg13_lv_nmos w=30u l=0.5u ng=6
+XMc2  outp gb2  f2   vss  sg13_lv_nmos w=30u l=0.5u ng=6
 * boosters: common-source NMOS sensing the fold node (which then sits at its Vgs, 0.21 V at ff_hot to
 * 0.36 V at ss_cold; smaller Vgs leaves the sink tops in triode and costs PM at ff_hot),
 * ~2.5 uA from an L=2u PMOS at vbp; gain ~30 (tt), unity gain ~100 MHz, between the closed-loop bandwidth
@@ -49,17 +53,17 @@ XMb1  gb1  f1   vss  vss  sg13_lv_nmos w=3u l=1u
 XMb2  gb2  f2   vss  vss  sg13_lv_nmos w=3u l=1u
 XMbl1 gb1  vbp  vdd  vdd  sg13_lv_pmos w=2.5u l=2u
 XMbl2 gb2  vbp  vdd  vdd  sg13_lv_pmos w=2.5u l=2u
-* PMOS sources: 15 uA at 1 uA/um, W L = 30 um^2 (0.4 mV/device)
-XMp1  s1   vbp  vdd  vdd  sg13_lv_pmos w=15u l=2u ng=3
-XMp2  s2   vbp  vdd  vdd  sg13_lv_pmos w=15u l=2u ng=3
-* PMOS cascodes: 15 uA at 0.25 uA/um (low Vdsat: the upward swing at 1.08 V is the tight one), L=0.5u;
+* PMOS sources: 30 uA at 1 uA/um, W L = 60 um^2 (0.28 mV/device)
+XMp1  s1   vbp  vdd  vdd  sg13_lv_pmos w=30u l=2u ng=6
+XMp2  s2   vbp  vdd  vdd  sg13_lv_pmos w=30u l=2u ng=6
+* PMOS cascodes: 30 uA at 0.25 uA/um (low Vdsat: the upward swing at 1.08 V is the tight one), L=0.5u;
 * at half the reference density their |Vgs| is ~30 mV lower, so the source drains sit ~0.18 V below vdd
-XMpc1 outn vbpc s1   vdd  sg13_lv_pmos w=60u l=0.5u ng=12
-XMpc2 outp vbpc s2   vdd  sg13_lv_pmos w=60u l=0.5u ng=12
+XMpc1 outn vbpc s1   vdd  sg13_lv_pmos w=120u l=0.5u ng=24
+XMpc2 outp vbpc s2   vdd  sg13_lv_pmos w=120u l=0.5u ng=24
 * load capacitor, differential: about 0.3 pF (w=l=14u), 0.6 pF more on each output's differential-mode
 * load. The virtual ground's sampled noise is about kT gamma nf beta / C_L whatever the OTA's gm, so the load
-* sets it (design notes, failure 13): input-referred noise 17 to 20 uV against 25 uV, UGF 35 to 48 MHz
-* (ss_hot lowest, target 30 MHz), PM 84 deg or more. w=l=20u gave 16.9 uV but 24.8 MHz at ss_hot.
+* sets it (design notes, failure 13): input-referred noise 17.5 to 21.1 uV against 25 uV, UGF 33.5 to
+* 45 MHz (ss_hot lowest, target 30 MHz), PM 83 deg or more. w=l=20u gave 16.9 uV but 24.8 MHz at ss_hot.
 XCl   outp outn cap_cmim w=14u l=14u
 * --- SC CMFB ---
 * loop-break point for the CM bench (0 V): sense node cmc drives the CMFB sink gates cmg

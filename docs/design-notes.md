@@ -127,6 +127,19 @@ so the comparator evaluates 1.5 ns (tt) to 1.8 ns (ss_cold) after p1d. The compa
 sim comp at four corners, 22:03 to 22:05); the 1 mV decision times (0.35 to 0.88 ns) and the error
 count (0) are as before.
 
+**13. Noise over its limit: the OTA's sampled share was set by too small a load.** The noise row read
+26.9 to 29.8 uV against 25 uV (CI run of the last submission), the phase-2 (virtual ground) share 28.2 uV
+at ff_hot against the kT/C share's 9.6 uV. The virtual ground's sampled variance is about
+kT gamma nf beta / C_L: the OTA's gm cancels (its noise density falls as its bandwidth rises), so neither
+more current nor a quieter pair at the same load helps much; OTA1 ran at 58 to 75 MHz where 20 MHz is
+the limit and 30 MHz the target. Fix (attempt 1): a differential load capacitor between OTA1's outputs.
+At w=l=20u (0.6 pF) the noise fell to 16.9 uV at ff_hot but the UGF to 24.8 MHz at ss_hot (signoff sim
+noise at ff_hot and ota1_ac at ss_hot on a working copy, 22:15); at w=l=14u (0.3 pF), taken: noise 16.8
+to 20.4 uV at the four corners (85 C), UGF 34.6 to 47.8 MHz, PM 84 to 94 deg, gain 65.7 to 72.6 dB, CMFB
+PM 93 deg or more in both phases (signoff sim ota1_ac ota1_cm noise, working copy, 22:16 to 22:19). The
+phase-2 share fell from 28.2 to 18.0 uV at ff_hot, by more than the UGF's ratio suggests; why was not
+analysed further.
+
 ## Changes to the plan
 
 - **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
@@ -165,12 +178,7 @@ count (0) are as before.
 
 ## Open
 
-- Noise: 26.6 uV at tt, 85 C (hand-run noise deck, 17:45), over the 25 uV limit; the OTA's sampled share
-  is 24.9 uV against the 12 uV budget, the kT/C share 9.3 uV. The virtual ground's sampled variance is
-  about kT gamma nf beta / C_L and does not depend on the OTA's gm: the OTA runs at 55 to 75 MHz where
-  about 20 MHz would settle, so the route is more load (C_L) or a lower noise factor (sink and source gm
-  against the pair's), with the power and settling rows kept.
-- OTA1's swing at ss_hot is 130 mV per side to half gain (target 250 mV), OTA2's 180 mV (row 200 mV): the
+- OTA1's swing at ss_hot is 127 mV per side to half gain (target 250 mV, no limit), OTA2's 175 mV (row 200 mV): the
   PMOS sources' drains sit 0.22 V below vdd at ss and the fold nodes 0.30 to 0.36 V above ground.
 - OTA2 swing, attempt 1 (ota2 deck at ss_hot by hand, eight variants, 22:12 to 22:20). Base: 174.8 mV
   per side to half gain, a0 53.7 dB, fold node 0.306 V, PMOS source drains 0.858 V; the gain stays above
