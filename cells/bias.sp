@@ -14,22 +14,19 @@
 * Branch currents: 10 (bench) + 5 x 5 uA.
 .subckt bias ibias vbp vbpc vbn vbnc vcmi vdd vss
 
-* The bench current into a plain diode at the ibias pin, decoupled on chip. (A self-cascode unit pair here
-* stalled the transient solver on the pin node in some ss_cold mismatch samples: design notes.)
+* The bench current into a plain diode at the ibias pin, decoupled on chip. (The pin's diode was once a
+* self-cascode unit pair; the solver stalls named on this node came from OTA1's fold-node overload:
+* design notes, failures 9 to 14.)
 xmn0  ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=4 ; 10 uA at 1 uA/um, 2.5u fingers
 xc0i  vss ibias vss vss sg13_lv_nmos w=10u l=10u    ; MOS capacitor, 1.1 pF at 0.5 V (0.96 pF at 0.3 V, tt,
 *                                                   ac hand run): decouples the pin, which carries only gates
-*                                                   otherwise. A cap_cmim here (its model's 55 mOhm series
-*                                                   resistor on a node fed by an ideal current source) stalled
-*                                                   the transient solver on this node (design notes, failure 11)
+*                                                   otherwise
 
 * vbn: a diode fed 5 uA from the PMOS reference. vbn is only the CMFB reference
-* level, so its own node (decoupled against the refresh caps' charge every phase 2) is worth 5 uA; a resistor
-* from the pin (an RC filter) stalled the transient solver on the pin node (rppd's model).
+* level, so its own node (decoupled against the refresh caps' charge every phase 2) is worth 5 uA.
 xmp0  vbn  vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
 xmn5  vbn  vbn  vss vss sg13_lv_nmos w=2.5u l=5u ; plain long diode: within -9 to +5 mV of a sink unit's
-*                                                   diode voltage at 5 uA over the corners (a diode-connected
-*                                                   self-cascode unit stalled the transient solver: design notes)
+*                                                   diode voltage at 5 uA over the corners
 xc0   vbn  vss  cap_cmim w=18u l=18u              ; about 0.5 pF
 
 * vbp: a 5 uA copy of the pin diode into the PMOS reference diode.

@@ -99,20 +99,21 @@ once (20:18 to 20:52): dc_error 0.00 % at all three inputs; one wrong decision o
 dc_decisions, pending). power ran through (204 uW). At this tolerance CI's whole run will be longer than
 the 75 min measured before.
 
-**11. The stall's cause: a cap_cmim on the bias pin.** CI's run of the submission above (clean machine,
-3249 s) ran every spec bench through, but the planted offset fault's rerun lost 5 of 30 ss_cold samples
-of the offset deck ("timestep too small, trouble with node ibias"), so the fault check could not judge
-and failed. The fault's deck reproduced here: samples 6 and 7 stopped at 8.40 us and 10.36 us (signoff
-sim offset --samples 8 on a patched copy, 21:50). On sample 6's deck, by hand (21:58 to 22:02): itl4 = 100
-stopped at the same instant; reltol 1e-4 ran through at twice the time; so did each of: the pin's
-cap_cmim replaced by an ideal 0.5 pF, removed, or replaced by an NMOS gate capacitor; sample 7 ran
-through with the MOS capacitor too. The kit's cap_cmim is a subcircuit with a 55 mOhm resistor in series
-with its capacitor; on a node fed only by an ideal current source and MOS gates, Newton's iteration
-failed at that node even at a 1e-20 s step. Every stall of failures 9 and 10 was on this node or on
-vbn's self-cascode diode beside it. Fix: the pin is decoupled by an NMOS gate capacitor w=10u l=10u
-(1.1 pF at 0.5 V, tt, hand-run ac deck), the usual device for bias decoupling. The other cap_cmim
-decouplers (vbn, vcmi) are fed by MOS current sources and are kept; the dc and power decks keep reltol
-1e-4 (changing them back is a separate step, with its own runs).
+**11. The planted fault's reruns stalled: first a wrong cause.** CI's run of the submission above
+(clean machine, 3249 s) ran every spec bench through, but the planted offset fault's rerun lost 5 of 30
+ss_cold samples of the offset deck ("timestep too small, trouble with node ibias"), so the fault check
+could not judge and failed. The fault's deck reproduced here: samples 6 and 7 stopped at 8.40 us and
+10.36 us (signoff sim offset --samples 8 on a patched copy, 21:50). On sample 6's deck, by hand (21:58 to
+22:02): itl4 = 100 stopped at the same instant; reltol 1e-4 ran through at twice the time; so did each
+of: the pin's cap_cmim (a subcircuit with 55 mOhm in series) replaced by an ideal 0.5 pF, removed, or
+replaced by an NMOS gate capacitor; sample 7 ran through with the MOS capacitor too. Taken as the cause,
+the pin got the MOS capacitor (w=10u l=10u, 1.1 pF at 0.5 V; kept, as the usual bias decoupler). It was
+not the cause: with it, the next circuit stalled on the same node in 3 of about 56 ss_cold samples
+(offset and fault decks, 30 samples each, stopped at 22:50). Each change of the netlist had only moved
+the draws. Reading the failures again: every one stopped at 0.516 T or 0.628 T of its cycle (about 6 and
+50 ns after ck falls), whatever the sample; and ibias is the first node in the deck's order that no
+source fixes, so it is probably the node the solver names whenever the whole step fails. A run saved up
+to the failure (sample 14 of the fault's deck, every node, hand run, 22:55) showed the cause: failure 14.
 
 **12. One wrong decision at din = +0.5: the comparator evaluated in the switches' kick.** In the dc run
 at +0.5 (signoff sim dc, 20:18 to 20:52) cycle 181 latched 0 with y = +2.42 mV held on the adder. The
@@ -140,6 +141,21 @@ PM 93 deg or more in both phases (signoff sim ota1_ac ota1_cm noise, working cop
 phase-2 share fell from 28.2 to 18.0 uV at ff_hot, by more than the UGF's ratio suggests; why was not
 analysed further.
 
+**14. OTA1's fold node overloaded at every phase-2 step.** In that run, phase 2 opened with the
+virtual grounds stepping by 174 mV differential (vgn fell 234 mV): the PMOS pair switched fully, 50 uA
+into one fold node whose sink carried 40 uA. The folding cascode turned off, the fold node rose to 0.88 to
+0.91 V for 30 ns, the booster's output fell to 3 mV, and the solver stopped as the booster came out of
+saturation, 50 ns into phase 2. The settling benches still met their rows (the OTA recovered within the
+phase), so only the solver showed it. Cause: a folded cascode needs each sink above the whole tail
+current (sink = pair share + folding branch, so the folding branch must exceed the pair's share); here the
+branch was 15 uA against 25. Fix: folding branches 30 uA (PMOS sources and both cascodes doubled in
+width at the same densities), sinks 55 uA (11 units a side), tail unchanged; about 32 uA more from vdd.
+On the same sample's deck the fold node then peaked at 0.45 V and the booster's output stayed above
+0.29 V (hand run to 6 us, 23:00). OTA1 rows on the new currents (signoff sim ota1_ac ota1_cm noise and
+settle at ss_cold, working copy, 22:57 to 23:00): gain 62.1 to 67.3 dB, UGF 33.5 to 45.3 MHz, PM 82.7 deg
+or more, CMFB PM 94.2 deg or more, noise 17.5 to 21.1 uV, settling 0.0028 % at ss_cold (0.0035 % at the
+input common-mode edges).
+
 ## Changes to the plan
 
 - **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
@@ -149,8 +165,9 @@ analysed further.
 - **Reset.** As failure 5: outputs tied to vcm, CMFB control node preset to vbn; the OTAs gain an rst port.
 - **Bias.** vbn is the CMFB reference level of both OTAs; OTA1 does not use vbnc (its boosters set the
   fold nodes). vcmi comes out at 0.33 V (tt), 0.39 V (ss_cold), 0.35 V (ss_hot), 0.27 V (ff_hot).
-- **Comparator clock.** cmpclk = NOR(ck, p1d, p2d): it evaluates from p1d falling until p2d rises, so the
-  comparator precharges while p2 holds the adder's top plates at vcm.
+- **Comparator clock.** cmpclk = NOR(ck, p1d delayed, p2d): it evaluates from 1.5 to 1.8 ns after p1d
+  falls (failure 12) until p2d rises, so the comparator precharges while p2 holds the adder's top plates
+  at vcm.
 - **Clock gap.** The gap is 5.7 ns (ff_hot) to 9.1 ns (ss_hot), set by long-channel delay stages that vary
   little over corners; the plan's 3 ns at ff_hot is not needed.
 - **Input common mode.** The input must be driven balanced about vcm: Cs1 samples against vcmi and is
@@ -161,6 +178,11 @@ analysed further.
   read from the netlist, so the offset is referred through the circuit's own gain.
 - **Noise floor.** Cs1 for the kT/C floor is measured from the phase-1 input admittance at 1 kHz; it
   includes the bottom plate's parasitics (1.11 pF against 1.00 pF drawn), so the floor is a little low.
+- **OTA1's currents.** Each sink carries more than the tail (55 against 50 uA; folding branches 30 uA),
+  so that a fully switched pair never starves a fold node (failure 14). OTA1 draws about 140 uW at tt
+  against the plan's 100 uW target; the power row is checked by the power bench.
+- **OTA1's load.** A 0.3 pF differential capacitor between OTA1's outputs sets the sampled noise
+  (failure 13); the UGF falls to 33.5 to 45 MHz, above the plan's 30 MHz target.
 
 ## Simulation time (design review R7)
 
