@@ -20,8 +20,9 @@ vdi ndin  0 {din}
 .save v(bs) v(vdd) v(nfclk) v(ndin) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.yp) v(xdut.yn)
 .tran {1/fclk} {230.5/fclk} 0 10n
 * reltol 1e-4 (the kit notes' cure for 'timestep too small' with SG13G2's MOS): at 1e-3 the 230-cycle runs
-* stalled at random points, named on the bias pin (design notes, failure 10); the cause, OTA1's fold-node
-* overload, is fixed since (failure 14), and the deck keeps 1e-4 until a run at 1e-3 is compared with it.
+* stalled at random points, named on the bias pin (design notes, failure 10); after OTA1's fold-node
+* overload was fixed (failure 14) two of three still stalled at 1e-3, 9 and 16 ns after ck falls (the
+* comparator's decision and the start of phase 2; design notes, Simulation time).
 .options reltol=1e-4
 .control
 set num_threads=1

@@ -31,54 +31,21 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 ## Results
 
 Schematic figures (no block is drawn yet; estimated wiring capacitors on OTA outputs, virtual grounds and
-folding nodes), worst over the corners and samples each row names. Runs, all on 2026-12-20 on this
-project's machine:
-- C2: `bash .ci/run` on a clean clone (19:24 to 19:50), stopped by hand after two of its three dc runs
-  had stalled in the solver; the benches it finished are named below.
-- S1: `signoff sim` of one bench, 19:51 to 20:00 (ota2, comp, switch at four corners; offset at four
-  corners without mismatch; settle at ss_cold with the input common mode at vcm -+ 50 mV).
-- S2: `signoff sim signoff/filterforward.toml dc --corner tt --at din=-0.5,0,0.5` and power at tt, from
-  20:18, after the last change to the dc and power decks (reltol 1e-4; design notes, failure 10).
-- W1: the first whole `signoff run` (17:44 to 18:35) in the working tree, with an earlier bias block (a
-  self-cascode diode at the ibias pin, no source resistance) and the dc deck at reltol 1e-3; its three dc
-  runs ran through (dc_error 0.06 % worst, no wrong decision). S2's three dc runs took 35 min each, four
-  runs at once, and none stalled.
+folding nodes), worst over the corners and samples each row names. Runs, on 2026-12-20 and 21 on this
+project's 8-core machine:
+- C4: `bash .ci/run` on a clean clone of the submitted state, __C4TIME__; every row below comes from it.
+- C3: the same on the state before the dc deck's last change (23:44 to 00:46, 62 min): every row as in C4
+  except the two dc rows, whose three runs hit the bench's 40 min time-out at reltol 1e-4; the planted
+  fault passed (design notes, Simulation time).
 
-| row | limit | worst | where | run | status |
-|---|---|---|---|---|---|
-| dc_error | at most 1 % FS | 0.00 % at each of din -0.5, 0, +0.5 (means -0.5, 0, 0.5) | tt | S2 | met (schematic) |
-| dc_decisions (project) | at most 0 | 1 wrong decision of 196 judged | tt, din +0.5 | S2 | **missed** (pending; 0 at din -0.5 and 0) |
-| power | at most 350 uW | 204.2 uW | tt | S2 | met (schematic) |
-| ota1_gain | at least 55 dB | 65.7 dB | ff_hot | C2 | met (schematic) |
-| ota1_ugf | at least 20 MHz | 58.1 MHz | ss_hot | C2 | met (schematic) |
-| ota1_pm | at least 60 deg | 76.3 deg | ff_hot | C2 | met (schematic) |
-| ota1_cmfb_pm (both phases, the smaller) | at least 45 deg | 93.3 deg | ff_hot | C2 | met (schematic) |
-| settling | at most 0.1 % | 0.041 % | ff_hot | C2 | met (schematic) |
-| settling_mismatch | at most 0.1 % | 0.036 % | ss_cold, sample 27 of 30 | C2 | met (schematic) |
-| offset_mismatch | at most 8 mV | 1.72 mV | ss_cold, sample 14 | C2, 27 of 30 samples (stopped before the last three) | met in the samples run |
-| noise (85 C) | at most 25 uV | 29.8 uV | ff_hot (tt 27.1, ss 26.9) | C2 | **missed** (pending) |
-| model_agreement | at most 0.5 % FS | - | - | - | not built (pending) |
-| sndr | at least 78 dB | - | - | - | not built (pending) |
-| decimator | at most 0 | - | - | - | not built (pending) |
-| sndr_typical (stretch) | at least 84 dB | - | - | - | not built |
-| no_overload (stretch) | at least -2 dBFS | - | - | - | not built |
-| settling_input_cm (project) | at most 0.1 % | 0.0074 % | ss_cold, vcm + 50 mV | S1 | met (schematic) |
-| settle_start_cm (project, R1) | at most 10 mV | 5.4 mV | ff_hot | C2 | met (schematic) |
-| offset_start_cm (project, R1) | at most 10 mV | 5.4 mV | ff_hot | S1 | met (schematic) |
-| ota2_swing (project, R5) | at least 200 mV | 174.8 mV | ss_hot | S1 | **missed** (pending) |
-| comp_deadline (project, R6) | at least 0 ns | 2.31 ns | ss_cold | S1 | met (schematic) |
-| comp_decision (project) | at most 3 ns | 0.875 ns | ss_cold | S1 | met (schematic) |
-| comp_errors (project) | at most 0 | 0 | all corners | S1 | met (schematic) |
-| switch_ron (project) | at most 5 kOhm | 2.36 kOhm | ss_cold | S1 | met (schematic) |
+__TABLE__
 
-Other figures of the same runs: OTA1 gain 65.7 to 72.6 dB and UGF 58 to 84 MHz over the corners (C2);
-comparator decision for 1 mV 0.35 to 0.88 ns against a non-overlap gap of 5.7 to 9.1 ns (S1); clock
-generator, comparator, latch and DAC drivers 9 to 15 uW (S1); input-referred noise parts at tt, 85 C:
-kT/C of sampling 9.3 uV, integration phase 25.4 uV, floor 11.8 uV (C2). The planted fault of design review
-R4 (10 mV in series with OTA1's input) read 9 to 12 mV in the offset bench and failed offset_mismatch in
-the first whole run (17:44, with an earlier bias block); on the final circuit it is run by CI.
-The whole CI run's wall time on this machine is not yet recorded: no clean-clone run finished in this
-session (C2 had run 26 min when it was stopped; a whole run was about 75 min before the last changes).
+Other figures of C4: OTA1 gain 62.1 to 67.3 dB, UGF 33.5 to 45.3 MHz, PM 82.7 deg or more over the
+corners; comparator decision for 1 mV 0.35 to 0.88 ns against a non-overlap gap of 5.7 to 9.1 ns, the
+comparator evaluating 1.5 to 1.8 ns after p1d; input-referred noise at 85 C: kT/C of sampling about
+9.3 to 9.6 uV, the whole 17.5 to 21.1 uV. The planted fault of design review R4 (10 mV in series with
+OTA1's input) read 8.1 to 12.2 mV in all 30 ss_cold samples of the offset bench and failed
+offset_mismatch (faults check passed). __C4WALL__
 
 ## Signal interface
 
