@@ -6,7 +6,7 @@
 * Slow inverters use L = 1 um devices into L = 2 um MOS capacitors: their delay varies little over corners
 * (ss_hot slowest). Measured (benches/comp.sp): gap 6.1 ns tt, 7.2 ss_cold, 9.1 ss_hot, 5.7 ff_hot;
 * p1 -> p1d 1.3, 1.5, 2.0, 1.2 ns; each phase high for 184 ns (ss_hot) to 188 ns.
-* cmpclk = NOR(ck, p1d delayed, p2d) logically: it rises 1.5 ns (tt) to 1.8 ns (ss_cold) after p1d falls
+* cmpclk = NOR(ck, p1d delayed, p2d) logically: it rises 1.3 ns (ff_hot) to 2.2 ns (ss_hot) after p1d falls
 * at the end of phase 1 (comparator evaluates; benches/comp.sp), and falls when p2d rises (comparator
 * precharges while p2 holds the adder's top plates at vcm, so its precharge kick is absorbed there),
 * staying low through phase 1.

@@ -123,7 +123,7 @@ then -2.9 mV, for about 1 ns each (read from y: x1 and x2 are y's only inputs th
 the bench's ideal source and the adder's own switches do not switch); cmpclk rose 0.2 ns after p1d, so the
 StrongARM integrated y while it was at -0.5 to +1 mV and decided 0. y was back within 0.5 mV of its held
 value 1.2 ns after p1d fell. Fix: cmpclk's rising edge follows p1d through two slow inverters (L = 1u),
-so the comparator evaluates 1.5 ns (tt) to 1.8 ns (ss_cold) after p1d. The comparator's deadline margin
+so the comparator evaluates 1.3 ns (ff_hot) to 2.2 ns (ss_hot) after p1d. The comparator's deadline margin
 (half the clock gap less the decision) falls from 2.31 to 0.94 ns at its worst corner, ss_cold (signoff
 sim comp at four corners, 22:03 to 22:05); the 1 mV decision times (0.35 to 0.88 ns) and the error
 count (0) are as before.
@@ -165,7 +165,7 @@ input common-mode edges).
 - **Reset.** As failure 5: outputs tied to vcm, CMFB control node preset to vbn; the OTAs gain an rst port.
 - **Bias.** vbn is the CMFB reference level of both OTAs; OTA1 does not use vbnc (its boosters set the
   fold nodes). vcmi comes out at 0.33 V (tt), 0.39 V (ss_cold), 0.35 V (ss_hot), 0.27 V (ff_hot).
-- **Comparator clock.** cmpclk = NOR(ck, p1d delayed, p2d): it evaluates from 1.5 to 1.8 ns after p1d
+- **Comparator clock.** cmpclk = NOR(ck, p1d delayed, p2d): it evaluates from 1.3 to 2.2 ns after p1d
   falls (failure 12) until p2d rises, so the comparator precharges while p2 holds the adder's top plates
   at vcm.
 - **Clock gap.** The gap is 5.7 ns (ff_hot) to 9.1 ns (ss_hot), set by long-channel delay stages that vary
@@ -186,17 +186,17 @@ input common-mode edges).
 
 ## Simulation time (design review R7)
 
-- One 230-cycle dc run at tt: the three inputs ran in parallel in 35 min of wall time, 57 min of CPU in
-  all, about 19 min of CPU each, while up to 14 other ngspice runs shared the 8 cores (signoff sim dc
-  --at din=-0.5,0,0.5, 17:05 to 17:40). The same deck runs 40 cycles in 2.5 min (hand run, 16:58, two
-  runs at once). reltol 1e-4 took twice as long (10 cycles in 98 s against 53 s at 1e-3).
-- In the first whole sign-off run (signoff run, 17:44 to about 18:50, eight runs at once) each of the three
-  230-cycle dc runs took 22 to 23 min of wall time: over the plan's 20 min per run, within CI's limit only
-  because nothing else of that length runs beside them yet. The model_agreement runs (twelve more) will
-  not fit beside them as they stand: before the model's issue builds agree, the dc deck needs to run
-  faster (fewer saved nodes are already in; a shorter start-up window or a looser reltol are the next
-  candidates, each checked against a reltol 1e-4 run).
-- The whole CI run: see the README's results table, which names that run and its wall time.
+- One 230-cycle dc run at tt, reltol 1e-4, on the final OTA1: about 40 min of wall time, the three inputs
+  beside five other runs (signoff sim dc --at din=-0.5,0,0.5, 23:01 to 23:41). In the clean-clone CI run
+  C3 (README; eight runs at once) all three hit the bench's 40 min time-out, so the time-out is now 80 min.
+  In C4 they took 33 to 34 min (00:54 to 01:28).
+- reltol 1e-3 halves the time, but after failure 14's fix two of the three dc runs at 1e-3 still stalled
+  ("trouble with node ibias", at 3.72 us and 66.2 us: 9 and 16 ns after ck falls, at the comparator's
+  decision and the start of phase 2; signoff sim dc on a working copy, 00:39 to 00:53). Their cause is not
+  known; the dc and power decks keep 1e-4. Earlier figures at 1e-3 (first cut): 22 to 35 min a run.
+- The whole CI run: C3 62 min (its dc runs cut at 40 min), C4 51 min. The plan's 20 min per dc run is
+  missed by about two times; the twelve agreement runs will not fit beside the dc runs until the deck is
+  faster (the cause of the 1e-3 stalls, or a shorter start-up window), which the model's issue needs first.
 
 ## Open
 
@@ -212,5 +212,8 @@ input common-mode edges).
   (less gain at the centre and at 200 mV per side), so it was not taken. Wider NMOS cascodes with their replica
   (w=10u, 20u) raised the fold node and lost swing (168 to 180 mV). Not met; the fold sinks' saturation
   (self-cascode at 15 uA) sets the low side, and the next attempt is the sinks' size and current.
+- OTA2's sinks carry 15 uA against its 20 uA tail, the ratio that overloaded OTA1's fold nodes (failure
+  14). Its input steps are smaller (k2 = 0.25 of x1) and no stall was traced to it, but it was not
+  checked; its next swing attempt should take the same rule.
 - The OTAs carry a 0 V source (Vbrk) at the CMFB loop's break point for the ota1_cm bench; it moves into
   the bench before the cell is drawn.

@@ -15,8 +15,8 @@ signoff/filterforward.toml.
 | R3 offset budget counted one device | ota1.sp states each device's share; offset_mismatch (30 samples, ss_cold) | met: 2.13 mV worst of 30 samples (limit 8 mV); ota1.sp's estimate is sigma about 1.0 mV |
 | R4 the offset bench had no zero-DAC state | benches/offset.sp forces D = 1,0,1,0 for 16 cycles, k1 measured in the same run; the planted fault tests/faults/ota1_offset_10mv.patch (10 mV in series with OTA1's input) must fail offset_mismatch | met: with the fault the bench read 8.1 to 12.2 mV in all 30 samples and offset_mismatch failed (faults check passed) |
 | R5 the second integrator clipped before -2 dBFS | k2 = 0.25, adder 1 : 8 : 16 (cells/sc2.sp, cells/adder.sp); row ota2_swing prints OTA2's swing per side at every corner; no_overload is the model's row | ota2_swing unmet at ss_hot, 174.8 mV per side to half gain (signoff/pending; attempt 1 in the design notes: the gain stays above 40 dB out to 219 mV); no_overload not built (model issue) |
-| R6 the comparator's deadline was p2, not p2d | rows comp_deadline (half the gap minus the 1 mV decision time from p1d), comp_decision (1 mV decision under 3 ns) and comp_errors, every corner, benches/comp.sp; StrongARM pair L = 0.5 um; in the whole modulator, row dc_decisions | met: decision 0.35 to 0.88 ns, gap 5.7 to 9.1 ns, margin 0.94 ns worst (ss_cold) since the comparator evaluates 1.5 to 1.8 ns after p1d (design notes, failure 12), no wrong decision at the bench or in the three dc runs |
-| R7 the CI budget left out the agreement runs | wall time of one 230-cycle dc run and of the whole CI run in the design notes and the README | recorded (design notes, Simulation time): __R7__; the agreement runs are not built yet (model issue) |
+| R6 the comparator's deadline was p2, not p2d | rows comp_deadline (half the gap minus the 1 mV decision time from p1d), comp_decision (1 mV decision under 3 ns) and comp_errors, every corner, benches/comp.sp; StrongARM pair L = 0.5 um; in the whole modulator, row dc_decisions | met: decision 0.35 to 0.88 ns, gap 5.7 to 9.1 ns, margin 0.94 ns worst (ss_cold) since the comparator evaluates 1.3 to 2.2 ns after p1d (design notes, failure 12), no wrong decision at the bench or in the three dc runs |
+| R7 the CI budget left out the agreement runs | wall time of one 230-cycle dc run and of the whole CI run in the design notes and the README | recorded (design notes, Simulation time): each 230-cycle dc run took 33 to 34 min in C4 and over 40 min in C3, against the plan's 20 min, at reltol 1e-4 (at 1e-3 two of three stalled); the whole CI run 51 min (C4); the agreement runs are not built yet (model issue) |
 | R8 the data-valid flag has two samples of slack | the decimator's bench and its planted fault | not built yet: the decimator is its own issue (signoff/pending) |
 
 ## Second review of the plan (by reading; cases as filed)
