@@ -154,7 +154,9 @@ On the same sample's deck the fold node then peaked at 0.45 V and the booster's 
 0.29 V (hand run to 6 us, 23:00). OTA1 rows on the new currents (signoff sim ota1_ac ota1_cm noise and
 settle at ss_cold, working copy, 22:57 to 23:00): gain 62.1 to 67.3 dB, UGF 33.5 to 45.3 MHz, PM 82.7 deg
 or more, CMFB PM 94.2 deg or more, noise 17.5 to 21.1 uV, settling 0.0028 % at ss_cold (0.0035 % at the
-input common-mode edges).
+input common-mode edges). Since then 60 offset samples at ss_cold (30 with the planted fault) ran through
+(signoff sim offset, 23:01 to 23:43), and so did every mismatch sample of the CI runs C3 and C4. The dc
+deck still stalls at reltol 1e-3 (Simulation time): a second cause, not found yet.
 
 ## Changes to the plan
 
