@@ -1,9 +1,9 @@
 # filterforward: design notes
 
-Each design failure met while building the first cut, with its cause and fix, then the changes made to
-the plan and the figures still open. Runs are named by their command and time (on 2026-12-20, and from 00:00 on 2026-12-21, on this
-project's 8-core machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the
-same deck run by hand from the folder it writes.
+Each design failure met while building the first cut, with its cause and fix, then the changes made to the
+plan and the figures still open. Runs are named by their command and time (on 2026-12-20, and from 00:00
+on 2026-12-21, on this project's 8-core machine); "signoff sim BENCH" means `signoff sim
+signoff/filterforward.toml BENCH`, or the same deck run by hand from the folder it writes.
 
 ## Failures, causes and fixes
 
