@@ -13,9 +13,7 @@ xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
 vfc nfclk 0 {fclk}
 .save v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcm) i(vip) i(vin) v(nfclk)
 .tran 1n {50.5/fclk} 0 2n
-* reltol 1e-4 (the kit notes' cure for 'timestep too small' with SG13G2's MOS): at 1e-3 the 230-cycle runs
-* stalled at random points, named on the bias pin (design notes, failure 10); after OTA1's fold-node
-* overload was fixed (failure 14) the dc runs still stalled at 1e-3, so this deck keeps 1e-4 as dc does.
+* reltol 1e-4, as the dc deck (its comment there says why).
 .options reltol=1e-4
 .control
 set num_threads=1

@@ -95,8 +95,8 @@ XMbp4_2 p2db d3_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMbn4_2 p2db d3_2 vss vss sg13_lv_nmos w=2u l=0.13u
 * cmpclk from the delayed phases at their loads, so that it can only rise after p1d has fallen and only
 * fall after p2d has risen: x = NOR(p1dl, p2d); cmpclk = x AND ckb (ckb keeps it low in the other gap,
-* from p2d falling to p1d rising). p1dl is p1d through two slow inverters: the comparator evaluates about
-* 1 ns after p1d falls, when the OTA outputs (the adder's bottom plates) have recovered from the kick of
+* from p2d falling to p1d rising). p1dl is p1d through two slow inverters (the d1/d2 stages' devices): the
+* comparator evaluates after the OTA outputs (the adder's bottom plates) have recovered from the kick of
 * the phase-1 switches opening at p1 and p1d (a 3 mV dip of y at tt flipped a 2.4 mV decision: design notes).
 XMl1p p1dx p1d vdd vdd sg13_lv_pmos w=1.2u l=1u
 XMl1n p1dx p1d vss vss sg13_lv_nmos w=0.3u l=1u

@@ -28,7 +28,7 @@
 * tail: 50 uA at 1 uA/um, L=2u, 5 um fingers
 XMt   ts   vbp  vdd  vdd  sg13_lv_pmos w=50u l=2u ng=10
 * input pair: 25 uA each, moderate inversion (gm ~0.4 mS); W L = 12 um^2 -> 0.64 mV/device; L=0.375u
-* for low |Vgs| (headroom at ss_cold) while keeping the UGF (34 to 45 MHz with the load capacitor) below
+* for low |Vgs| (headroom at ss_cold) while keeping the UGF (33.5 to 45 MHz with the load capacitor) below
 * the booster/fold-node doublet (PM >= 70 deg at ff_hot); bulk to the common source (own n-well)
 XM1   f1   inp  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8
 XM2   f2   inn  ts   ts   sg13_lv_pmos w=32u l=0.375u ng=8

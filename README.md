@@ -82,7 +82,7 @@ run took 51 min on this machine (C4), each 230-cycle dc run 33 to 34 min of it.
 | inp, inn | in | analog, 0.2 to 1.0 V per side | differential input, full scale 0.8 V differential peak; drive balanced about vcm: the input common mode must lie within vcm +- 50 mV (the virtual grounds sit at vcmi + vcm - input common mode) |
 | vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V from the bench (0.8 V differential: full scale) |
 | vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level |
-| ibias | in | analog, current | 10 uA sourced into the pin (from vdd); the pin sits near 0.45 V |
+| ibias | in | analog, current | 10 uA sourced into the pin (from vdd), which is a diode-connected NMOS to vss |
 | ck | in | digital, vdd | 2.56 MHz clock, 50 % duty; high is phase 1 (sampling) |
 | rst | in | digital, vdd, level | high: OTA inputs to vcmi, OTA outputs to vcm, CMFB preset; release it during phase 1 |
 | bs | out | digital, vdd | bitstream D of the cycle: decided when p1d falls, valid at ck's rising edge |
