@@ -7,7 +7,8 @@
 rib   vdd   ibias 100meg
 xbias ibias vbp vbpc vbn vbnc vcmi vdd vss bias
 xclk  ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vdd vss clkgen
-erstb rstb 0 vdd rst 1
+xrstb rst rstb vdd vss inv
+xqb   q qb vdd vss inv
 xdac  q qb p2d dp dpb dn dnb vdd vss dacdrv
 xi1   inp inn x1p x1n vrefp vrefn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b dp dpb dn dnb
 +     rst rstb vdd vss integ1

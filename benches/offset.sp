@@ -14,15 +14,17 @@
 .include supplies.sp
 .include integ_fixture.sp
 .param ncrst=4 nwin=8
-vck  ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+vck  cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+rck  cks ck 50
 * DAC data: 1 in even cycles, 0 in odd ones; q moves a quarter period into phase 1, while the DAC
 * switches are off (phase 2 of the cycle before runs on past ck's rising edge by the clock generator's delay)
 vq   q  0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
-bqb  qb 0 V = v(vdd) - v(q)
 * input: zero, then u0 = 40 mV differential from phase 2 of cycle N+15
 vu   u  0 PWL(0 0 {(nwin+15.75)/fclk} 0 {(nwin+15.75)/fclk+1n} 0.04)
-bip  inp 0 V = v(vcm) + 0.5*v(u)
-bin  inn 0 V = v(vcm) - 0.5*v(u)
+bip  inps 0 V = {vcm} + 0.5*v(u)
+rip  inps inp 100
+bin  inns 0 V = {vcm} - 0.5*v(u)
+rin  inns inn 100
 vfc  nfclk 0 {fclk}
 vnw  nnw   0 {nwin}
 .save v(x1p) v(x1n) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnw) v(u)

@@ -5,13 +5,16 @@
 .include ../cells/filterforward.sp
 .include supplies.sp
 * 2.56 MHz bench clock, high (phase 1) first; edges of 0.5 ns
-vck ck 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+vck cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+rck cks ck 50
 .param ncrst=2
-vip inp 0 {vcm}
-vin inn 0 {vcm}
+vip inps 0 {vcm}
+rip inps inp 100
+vin inns 0 {vcm}
+rin inns inn 100
 xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
 vfc nfclk 0 {fclk}
-.save v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp) v(inn) i(vdd) i(vrp) i(vrn) i(vcm) i(vip) i(vin) v(nfclk)
+.save v(vdd) v(vrefps) v(vrefns) v(vcms) v(inps) v(inns) i(vdd) i(vrp) i(vrn) i(vcm) i(vip) i(vin) v(nfclk)
 .tran 1n {50.5/fclk} 0 2n
 * reltol 1e-4, as the dc deck (its comment there says why).
 .options reltol=1e-4
@@ -24,10 +27,10 @@ let t1 = 50*tclk
 * a source delivers -V*I (ngspice's current flows into the + terminal); a source that takes power back
 * on average is counted as zero, not as a credit
 let pdd = -v(vdd)*i(vdd)
-let prp = -v(vrefp)*i(vrp)
-let prn = -v(vrefn)*i(vrn)
-let pcm = -v(vcm)*i(vcm)
-let pin = -v(inp)*i(vip) - v(inn)*i(vin)
+let prp = -v(vrefps)*i(vrp)
+let prn = -v(vrefns)*i(vrn)
+let pcm = -v(vcms)*i(vcm)
+let pin = -v(inps)*i(vip) - v(inns)*i(vin)
 meas tran pvdd avg pdd from=$&t0 to=$&t1
 meas tran pvrp avg prp from=$&t0 to=$&t1
 meas tran pvrn avg prn from=$&t0 to=$&t1

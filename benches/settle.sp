@@ -18,17 +18,19 @@
 .param ts1=1 ts2=1 tdb=1
 vcka cka 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 vckb ckb 0 PULSE(0 {vdd} {tdb} 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
-bck  ck 0 V = time < ts1 ? v(cka) : (time < ts2 ? v(vdd) : v(ckb))
+bck  cks 0 V = time < ts1 ? v(cka) : (time < ts2 ? v(vdd) : v(ckb))
+rck  cks ck 50
 * DAC data: 1 in even cycles, 0 in odd ones, 0 from cycle N on; q moves a quarter period into phase 1,
 * while the DAC switches are off (phase 2 runs on past ck's rising edge by the clock generator's delay)
 vqa  qa 0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
 bq   q  0 V = time < {(nstep+0.25)/fclk} ? v(qa) : 0
-bqb  qb 0 V = v(vdd) - v(q)
 * input: zero, then +full scale from 2 ns into cycle N
 vstp s 0 PWL(0 0 {nstep/fclk+2n} 0 {nstep/fclk+3n} 1)
 * icm shifts the input's common mode from vcm (the allowed range is vcm +- 50 mV, see the README)
-bip  inp 0 V = v(vcm) + {icm} + 0.4*v(s)
-bin  inn 0 V = v(vcm) + {icm} - 0.4*v(s)
+bip  inps 0 V = {vcm} + {icm} + 0.4*v(s)
+rip  inps inp 100
+bin  inns 0 V = {vcm} + {icm} - 0.4*v(s)
+rin  inns inn 100
 vfc  nfclk 0 {fclk}
 vnst nnst  0 {nstep}
 .save v(x1p) v(x1n) v(p1) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnst)

@@ -1,11 +1,16 @@
-* supplies.sp: the bench sources shared by the whole-modulator and integrator decks (included by them).
-* Supply, the three references and the bias current are the corner's parameters; the bias current is drawn
-* from the vdd node, so the supply source counts it (the specification's power row). rst is high from t = 0
-* and falls a quarter period into phase 1 of cycle {ncrst}, as the plan's reset asks.
+* supplies.sp: bench sources shared by the whole-modulator and integrator decks
+* The references and vcm come from the bench's buffers through 50 Ohm each, rst through 1 kOhm with a
+* 1 ns edge; the decks drive ck (50 Ohm, 0.5 ns edges) and the inputs (100 Ohm each) themselves. The bias
+* current is drawn from vdd, so the supply source counts it. rst falls a quarter period into phase 1 of
+* cycle {ncrst}.
 vdd   vdd   0 {vdd}
 vss   vss   0 0
-vrp   vrefp 0 {vrefp}
-vrn   vrefn 0 {vrefn}
-vcm   vcm   0 {vcm}
+vrp   vrefps 0 {vrefp}
+rrp   vrefps vrefp 50
+vrn   vrefns 0 {vrefn}
+rrn   vrefns vrefn 50
+vcm   vcms  0 {vcm}
+rcm   vcms  vcm 50
 iib   vdd   ibias {ibias}
-vrst  rst   0 PWL(0 {vdd} {(ncrst+0.25)/fclk} {vdd} {(ncrst+0.25)/fclk+0.5n} 0)
+vrst  rsts  0 PWL(0 {vdd} {(ncrst+0.25)/fclk} {vdd} {(ncrst+0.25)/fclk+1n} 0)
+rrst  rsts  rst 1k

@@ -8,9 +8,7 @@
 .subckt filterforward inp inn vrefp vrefn vcm ibias ck rst bs vdd vss
 xbias ibias vbp vbpc vbn vbnc vcmi vdd vss bias
 xclk  ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vdd vss clkgen
-* rstb for the integrators' reset switches: one inverter, minimum devices (rst is static)
-xmrn  rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmrp  rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrstb rst rstb vdd vss inv
 xi1   inp inn x1p x1n vrefp vrefn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b dp dpb dn dnb
 +     rst rstb vdd vss integ1
 xi2   x1p x1n x2p x2n vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss integ2
