@@ -1,27 +1,63 @@
-# filterforward: the main job and the test command.
-#   make sim    the whole modulator at typical for the three DC inputs, printing each weighted mean
-#   make test   the project's sign-off run; fails unless its verdict is SIGNOFF PASS or SIGNOFF OPEN
+# filterforward: the main job, the tests and the benchmarks.
+#   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean
+#   make test    the measurement scripts' tests, then every sign-off configuration; fails unless each
+#                verdict is SIGNOFF PASS or SIGNOFF OPEN
+#   make layout  the drawn cells' GDS in build/gds
 #   make bench B=settle C=ss_cold   one bench at one corner while designing
-CONFIG := signoff/filterforward.toml
+#   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
+#   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
+#                ngspice's time points and iterations
+CONFIGS := signoff/filterforward.toml signoff/integ1.toml
 B ?= dc
 C ?= tt
+RUNS ?= 8
 
-.PHONY: sim test bench clean
+.PHONY: sim test unit layout signoff bench speed crossings clean
 
 sim:
-	signoff sim $(CONFIG) dc --corner tt --at din=-0.5,0,0.5
+	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
 
-test:
+test: unit layout signoff
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+signoff:
 	@mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in \
-	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$last";; \
-	  *) echo "make test: the verdict is not SIGNOFF PASS or SIGNOFF OPEN: $$last"; exit 1;; \
-	esac
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/signoff-$$n.log; \
+	  last=$$(tail -n 1 build/signoff-$$n.log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$n: $$last";; \
+	    *) echo "make test: $$n: the verdict is not SIGNOFF PASS or SIGNOFF OPEN: $$last"; status=1;; \
+	  esac; \
+	done; exit $$status
+
+layout:
+	@mkdir -p build/gds
+	@for script in layout/sc1.py; do \
+	  echo "klayout $$script"; \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
+	done
 
 bench:
-	signoff sim $(CONFIG) $(B) --corner $(C)
+	signoff sim signoff/filterforward.toml $(B) --corner $(C) --samples 0
+
+speed:
+	signoff sim perf/speed.toml speed --corner tt -j $(RUNS) --out build/speed \
+	  --at din=$$(python3 -c "print(','.join(str(round(-0.5+i/max($(RUNS)-1,1),3)) for i in range($(RUNS))))") >/dev/null
+	@for log in build/speed/spec/speed/*/run.log; do \
+	  awk -v run=$$(basename $$(dirname $$log)) '\
+	    /^Total analysis time/ {t=$$NF} /^Accepted timepoints/ {a=$$NF} /^Rejected timepoints/ {r=$$NF} \
+	    /^Transient iterations =/ {i=$$NF} \
+	    END {if (t == "") {print run ": no rusage in the log"; exit 1} \
+	         printf "%s: %.2f s a cycle, %d accepted and %d rejected time points, %d iterations\n", run, t/30, a, r, i}' $$log; \
+	done
+
+crossings:
+	signoff sim perf/crossings.toml ota1_ac ota1_cm ota2 ota2_cm comp switch settle --out build/crossings \
+	  --corner ss_1v08_m40,ff_1v08_85,ss_1v32_85,ff_1v32_m40,sf_1v2_27,fs_1v2_27,ff_wcs_1v32_85,ss_bcs_1v08_m40,ss_bcs_1v08_85
 
 clean:
 	rm -rf build

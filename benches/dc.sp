@@ -7,16 +7,7 @@
 .include ../cells/integ2.sp
 .include ../cells/filterforward.sp
 .include supplies.sp
-* 2.56 MHz bench clock, high (phase 1) first; edges of 0.5 ns
-vck cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
-rck cks ck 50
-.param ncrst=2
-.param din=0
-vip inps 0 {vcm+0.4*din}
-rip inps inp 100
-vin inns 0 {vcm-0.4*din}
-rin inns inn 100
-xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
+.include modulator.sp
 * figures read back by the control block
 vfc nfclk 0 {fclk}
 vdi ndin  0 {din}

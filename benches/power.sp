@@ -4,15 +4,7 @@
 .include ../cells/integ2.sp
 .include ../cells/filterforward.sp
 .include supplies.sp
-* 2.56 MHz bench clock, high (phase 1) first; edges of 0.5 ns
-vck cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
-rck cks ck 50
-.param ncrst=2
-vip inps 0 {vcm}
-rip inps inp 100
-vin inns 0 {vcm}
-rin inns inn 100
-xdut inp inn vrefp vrefn vcm ibias ck rst bs vdd vss filterforward
+.include modulator.sp
 vfc nfclk 0 {fclk}
 .save v(vdd) v(vrefps) v(vrefns) v(vcms) v(inps) v(inns) i(vdd) i(vrp) i(vrn) i(vcm) i(vip) i(vin) v(nfclk)
 .tran 1n {50.5/fclk} 0 2n
