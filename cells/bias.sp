@@ -43,7 +43,7 @@ xmp2  pc   vbpc vdd vdd sg13_lv_pmos w=4u l=2u    ; triode: vdd - pc about 0.15 
 * 0.25 V, set by an NMOS in triode gated by vbnc itself.
 xmp3  vbnc vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
 xmn3c vbnc vbnc nd  vss sg13_lv_nmos w=5u l=0.5u  ; cascode replica
-xmn3  nd   vbnc vss vss sg13_lv_nmos w=0.6u l=2u  ; triode: nd about 0.25 V
+xmn3  nd   vbnc vss vss sg13_lv_nmos w=0.7u l=2u  ; triode: nd 0.2 (ss_cold) to 0.3 V (hot)
 
 * vcmi: 5 uA into a diode-connected NMOS, about 0.33 V at tt; it rises towards ss_cold, where the PMOS
 * input pairs have the least headroom, which is why they run at low density (weak inversion).
