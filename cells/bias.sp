@@ -3,10 +3,11 @@
 * OTAs' currents follow the bench current at every corner. Contract with ota1.sp and ota2.sp:
 *   vbn : the gate voltage of a diode-connected self-cascode sink unit (top w=5u l=1u over bottom w=2.5u
 *         l=4u, gates tied) at 5 uA, matched by a plain w=2.5u l=5u diode. In the OTAs it is the SC CMFB's
-*         reference level: the sinks sit at vbn plus the output common-mode error.
+*         reference level: the sinks sit at vbn plus the output common-mode error. ota2 also mirrors
+*         it (two units in series, 2.5 uA) into the reference of its PMOS loads.
 *   vbp : gate of a diode-connected sg13_lv_pmos w=5u l=2u (5 um fingers, source at vdd) at 5 uA.
-*   vbnc: 0.25 V plus the Vgs of an NMOS w=5u l=0.5u at 5 uA (ota2's folding cascodes; fold nodes at 0.25 V).
-*   vbpc: vdd - 0.15 V - |Vgs| of a diode-connected PMOS w=10u l=0.5u at 5 uA (the PMOS cascodes).
+*   vbnc: nd plus the Vgs of an NMOS w=5u l=0.5u at 5 uA (ota2's folding cascodes, whose sources sit near nd).
+*   vbpc: vdd - 0.15 V - |Vgs| of a diode-connected PMOS w=10u l=0.5u at 5 uA (ota1's PMOS cascodes).
 *   vcmi: the OTAs' input common mode, about 0.33 V at tt, decoupled.
 * This kit's current density at a fixed Vgs grows with finger width (by about 35% from 5 to 20 um at tt),
 * so every copy uses the finger widths of the devices it stands for. Every branch derives from the bench
@@ -39,11 +40,11 @@ xmn2  vbpc ibias vss vss sg13_lv_nmos w=5u l=2u ng=2 ; 5 uA copy of the pin diod
 xmp2c vbpc vbpc pc  vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; cascode replica, 5 uA
 xmp2  pc   vbpc vdd vdd sg13_lv_pmos w=4u l=2u    ; triode: vdd - pc about 0.15 V
 
-* vbnc: 5 uA from a PMOS source into the NMOS cascode replica (w=5u l=0.5u, diode) whose source sits at
-* 0.25 V, set by an NMOS in triode gated by vbnc itself.
+* vbnc: 5 uA from a PMOS source into the NMOS cascode replica (w=5u l=0.5u, diode) whose source nd is
+* set by an NMOS in triode gated by vbnc itself.
 xmp3  vbnc vbp  vdd vdd sg13_lv_pmos w=5u l=2u    ; 5 uA copy of the PMOS reference
 xmn3c vbnc vbnc nd  vss sg13_lv_nmos w=5u l=0.5u  ; cascode replica
-xmn3  nd   vbnc vss vss sg13_lv_nmos w=0.7u l=2u  ; triode: nd 0.2 (ss_cold) to 0.3 V (hot)
+xmn3  nd   vbnc vss vss sg13_lv_nmos w=0.7u l=2u  ; triode: nd 0.19 (ss_cold) to 0.28 V (hot)
 
 * vcmi: 5 uA into a diode-connected NMOS, about 0.33 V at tt; it rises towards ss_cold, where the PMOS
 * input pairs have the least headroom, which is why they run at low density (weak inversion).

@@ -9,9 +9,9 @@ XM1   f1   inp  ts   ts   sg13_lv_pmos w=12u l=0.375u ng=3
 XM2   f2   inn  ts   ts   sg13_lv_pmos w=12u l=0.375u ng=3
 
 * sinks: 3 self-cascode vbn units a side, 15 uA, all under the CMFB
-* Each sink carries half the tail plus its load current, 1.4 to 1.5 times the whole tail, so a pair
-* switched fully by a p2d step leaves the folding cascode 4 uA or more (at 20 uA tail and 15 uA sinks
-* it cut off: design review F2).
+* Each sink carries half the tail plus its load current, 1.4 times the whole tail, so a pair switched
+* fully by a p2d step leaves the folding cascode 4 uA or more (under a 20 uA tail the 15 uA sinks let
+* it cut off, and the fold node jumped 150 mV at each step: design review F2).
 XU1   f1   cmg  m1   vss  sg13_lv_nmos w=15u l=1u ng=3
 XL1   m1   cmg  vss  vss  sg13_lv_nmos w=7.5u l=4u ng=3
 XU2   f2   cmg  m2   vss  sg13_lv_nmos w=15u l=1u ng=3
