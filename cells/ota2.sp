@@ -21,12 +21,12 @@ XL2   m2   cmg  vss  vss  sg13_lv_nmos w=7.5u l=4u ng=3
 XMc1  outn vbnc f1   vss  sg13_lv_nmos w=20u l=0.5u ng=4
 XMc2  outp vbnc f2   vss  sg13_lv_nmos w=20u l=0.5u ng=4
 
-* load reference: two vbn diode copies in series, 2.5 uA
+* load reference: two vbn diode copies in series, 2.6 to 3.2 uA over the corners
 XNr1  pl   vbn  nr   vss  sg13_lv_nmos w=2.5u l=5u
 XNr2  nr   vbn  vss  vss  sg13_lv_nmos w=2.5u l=5u
 XPd   pl   pl   vdd  vdd  sg13_lv_pmos w=20u l=6u ng=4
 
-* PMOS loads: 3.5 copies of XPd, 10 uA each at 0.15 uA/um
+* PMOS loads: 3.5 copies of XPd, 9 to 11 uA each at 0.15 uA/um
 * Not cascoded, and not at vbp: at 1.08 V and 85 C a source at vbp (Vdsat 0.24 V) under a cascode at
 * vbpc left 157 mV per side to half gain. Vdsat here is 0.16 to 0.18 V; L = 6u for gain.
 XMp1  outn pl   vdd  vdd  sg13_lv_pmos w=70u l=6u ng=14
