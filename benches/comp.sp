@@ -1,26 +1,32 @@
-* comp: StrongARM comparator, SR latch, clock generator and DAC drivers (filterforward)
-* clkgen runs from a 2.56 MHz square ck ({fclk}) with its estimated switch loads; the StrongARM sees the
-* passive adder as a source: each input is a 0.63 pF capacitor (the adder's total per side) from an ideal
-* bottom-plate source, its top plate reset to vcm by a switch during p2 and floating in phase 1, as in the
-* adder. The bottom plates step to vcm +- 0.5 mV in phase 1 (1 mV differential, about 0.98 mV at the
-* comparator after the divider with its input capacitance), the sign alternating cycle to cycle.
-* Prints decision_ns, gap_ns, margin_ns, errors (wrong or missing decisions over cycles 2 to 7), the
-* phase timing, dp/dn overlap (0 expected) and the average supply current of each block.
+* comp: the decision path (adder, StrongARM, SR latch, DAC drivers) on the real clock generator
+* Every input of the adder steps by +-0.5 mV about vcm in phase 2, so y is +-1 mV (about 0.97 mV after
+* the sum node's parasitics) at the next decision, the sign alternating cycle to cycle.
+
+* Include
 .include ../cells/clkgen.sp
+.include ../cells/adder.sp
 .include ../cells/strongarm.sp
 .include ../cells/srlatch.sp
 .include ../cells/dacdrv.sp
 .options method=gear reltol=1e-4
 
-* supplies split to report each block's current
+* Supplies, one a block to report each block's current
 Vddc vddc 0 {vdd}
+Vdda vdda 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddd vddd 0 {vdd}
+Vcm cms 0 {vcm}
+Rcm cms vcm 50
 
-* clock: ck low at t = 0 (phase 2), first rising edge at 20 ns
-Vck ck 0 pulse(0 {vdd} 20n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
-Xcg ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vddc 0 clkgen
-* estimated switch loads until the switch cells are sized
+* Clock and reset: ck high (phase 1) first, rst low a quarter period into cycle 1
+Vck cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
+Rck cks ck 50
+Vrst rsts 0 PWL(0 {vdd} {1.25/fclk} {vdd} {1.25/fclk+1n} 0)
+Rrst rsts rst 1k
+Xcg ck rst p1 p1b p1d p1db p2 p2b p2d p2db cmpclk ch chb chx chxb vddc 0 clkgen
+
+* Loads of the switches outside this bench (estimates): sc1, sc2 and the CMFB on the phases, OTA1's
+* chopper switches on ch and chx
 Cl1 p1 0 200f
 Cl2 p1b 0 200f
 Cl3 p2 0 200f
@@ -29,40 +35,54 @@ Cl5 p1d 0 300f
 Cl6 p1db 0 300f
 Cl7 p2d 0 300f
 Cl8 p2db 0 300f
+Cl9 ch 0 50f
+Cl10 chb 0 50f
+Cl11 chx 0 50f
+Cl12 chxb 0 50f
 
-* adder as seen by the comparator: bottom plates bp/bn, top plates yp/yn
-Vcm cm 0 {vcm}
-* vd: +1 mV in phase 1 of even cycles, -1 mV in phase 1 of odd cycles, 0 in phase 2 (steps 30 ns after ck edges)
-Vd1 vd vm pulse(0 1m {20n+30n} 1n 1n {0.5/fclk-1n} {2/fclk})
-Vd2 vm 0 pulse(0 -1m {20n+1/fclk+30n} 1n 1n {0.5/fclk-1n} {2/fclk})
-Ebp bp cm vd 0 0.5
-Ebn bn cm vd 0 -0.5
-Cap bp yp 0.63p
-Can bn yn 0.63p
-* top-plate reset switches (p2), about 2 kOhm
-Srp yp cm p2 0 swreset
-Srn yn cm p2 0 swreset
-.model swreset sw(vt=0.5 vh=0.05 ron=2k roff=1e12)
+* Adder inputs: +1 mV for decisions of even cycles, -1 mV for odd ones, stepping 30 ns into phase 2.
+* u comes through 100 Ohm as at the input pins; x1 and x2 through 2 kOhm with 0.5 pF to vss, an
+* estimate of an OTA's closed-loop output and its load.
+Vsp sp 0 PULSE({vcm-0.5m} {vcm+0.5m} {1.5/fclk+30n} 1n 1n {1/fclk-1n} {2/fclk})
+Vsn sn 0 PULSE({vcm+0.5m} {vcm-0.5m} {1.5/fclk+30n} 1n 1n {1/fclk-1n} {2/fclk})
+Rup sp up 100
+Run sn un 100
+Rx1p sp x1p 2k
+Rx1n sn x1n 2k
+Rx2p sp x2p 2k
+Rx2n sn x2n 2k
+Cx1p x1p 0 0.5p
+Cx1n x1n 0 0.5p
+Cx2p x2p 0 0.5p
+Cx2n x2n 0 0.5p
+Xadd up un x1p x1n x2p x2n yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 adder
 
+* Decision path
 Xsa yp yn cmpclk outp outn vdds 0 strongarm
 * outn falls when yp > yn: outn to sb gives q = D = 1 for yp > yn
 Xsr outn outp q qb vdds 0 srlatch
 Xdd q qb p2d dp dpb dn dnb vddd 0 dacdrv
-* decimator input on q (estimate) and DAC switch loads (estimate)
+* decimator input on q and DAC switch gates (estimates)
 Cbs q 0 5f
 Cd1 dp 0 100f
 Cd2 dpb 0 100f
 Cd3 dn 0 100f
 Cd4 dnb 0 100f
 
-.save v(ck) v(p1) v(p1d) v(p2) v(p2d) v(cmpclk) v(q) v(qb) v(dp) v(dn) v(vddc) i(Vddc) i(Vdds) i(Vddd)
+.save v(ck) v(p1) v(p1d) v(p2) v(p2d) v(cmpclk) v(q) v(qb) v(dp) v(dn) v(vddc) v(yp) v(yn)
++ i(Vddc) i(Vdds) i(Vddd)
+
+.tran 0.1n {10/fclk}
 
 .control
 set num_threads=1
-tran 0.1n 3.6u
-* supply and clock period from the waveforms (no .param needed here)
+run
+* supply and clock period from the waveforms
 meas tran vsup find v(vddc) at=1n
 let h = vsup/2
+* y as the comparator clock passes 20 % of vdd, before the StrongARM's kickback
+let h20 = vsup/5
+let yd = v(yp) - v(yn)
 meas tran tck1 when v(ck)=$&h rise=1
 meas tran tck2 when v(ck)=$&h rise=2
 let per = tck2 - tck1
@@ -71,8 +91,9 @@ let worst_gap = 1e9
 let worst_fp = 0
 let errors = 0
 let fails = 0
+let ymin = 1
 let k = 2
-while k lt 8
+while k lt 9
   let tr0 = tck1 + k*per
   let tf0 = tr0 + per/2
   let tr1 = tr0 + per
@@ -95,6 +116,8 @@ while k lt 8
   meas tran tqx when v(q)=$&h cross=1 td=$&tcr
   meas tran tqbx when v(qb)=$&h cross=1 td=$&tcr
   meas tran qend find v(q) at=$&td1
+  meas tran tc20 when v(cmpclk)=$&h20 rise=1 td=$&td0
+  meas tran ydec find yd at=$&tc20
   let tdr = tr0 - 1n
   meas tran tp1ra when v(p1)=$&h rise=1 td=$&tdr
   meas tran tp1f when v(p1)=$&h fall=1 td=$&td0
@@ -124,7 +147,8 @@ while k lt 8
     let gmin = g21
   end
   let fromp1d = (tset - tp1df)*1e9
-  echo "cycle $&k: expect q=$&expq got $&qbit decision $&dec ns (from p1d $&fromp1d ns), gaps $&g12 $&g21 ns"
+  let ydec_mv = ydec*1e3
+  echo "cycle $&k: expect q=$&expq got $&qbit with y $&ydec_mv mV; decision $&dec ns (from p1d $&fromp1d ns), gaps $&g12 $&g21 ns"
   if dec gt worst_dec
     let worst_dec = dec
   end
@@ -133,6 +157,9 @@ while k lt 8
   end
   if fromp1d gt worst_fp
     let worst_fp = fromp1d
+  end
+  if abs(ydec) lt ymin
+    let ymin = abs(ydec)
   end
   let k = k + 1
 end
@@ -143,9 +170,9 @@ let p1_high_ns = (tp1f - tp1ra)*1e9
 let p2_high_ns = (tp2f - tp2r)*1e9
 * dp and dn overlap: 1 if both are ever above 50 % at the same time
 let ovl = vecmax((v(dp) gt h) * (v(dn) gt h))
-* average supply currents over cycles 2 to 7 (whole periods)
+* average supply currents over cycles 2 to 8 (whole periods)
 let ta = tck1 + 2*per
-let tb = tck1 + 8*per
+let tb = tck1 + 9*per
 meas tran icg avg i(Vddc) from=$&ta to=$&tb
 meas tran isa avg i(Vdds) from=$&ta to=$&tb
 meas tran idr avg i(Vddd) from=$&ta to=$&tb
@@ -154,10 +181,12 @@ let isa_ua = -isa*1e6
 let idr_ua = -idr*1e6
 let p_uw = (icg_ua + isa_ua + idr_ua)*vsup
 let errors = errors + fails
+let ymin_mv = ymin*1e3
 echo "decision_ns = $&worst_dec"
 echo "gap_ns = $&worst_gap"
 echo "margin_ns = $&margin"
 echo "errors = $&errors"
+echo "input_min_mv = $&ymin_mv"
 echo "p1_p1d_ns = $&p1_p1d_ns"
 echo "p1_high_ns = $&p1_high_ns"
 echo "p2_high_ns = $&p2_high_ns"

@@ -1,59 +1,78 @@
-"""dc_post: a check on the dc deck's run, read from the waveform file it writes (dcwave.txt in the run
-folder): every cycle of the averaging window, the latched bit must agree with the sign of the adder's
-output y at the comparator's decision (p1d falling), wherever |y| exceeds 2 mV. A latch that failed to
-regenerate (a real comparator fault, or a solver that stepped over the regeneration) shows here as a
-disagreement; the weighted mean alone can look plausible with it. Prints decision_errors."""
+"""dc_post: the dc deck's latched bits against the sign of y at each decision, from dcwave.txt."""
 import os
 import sys
 
-from bisect import bisect_left
+import numpy as np
 
-FCLK = 2.56e6
-T = 1.0 / FCLK
-FIRST, LAST = 31, 230          # the dc deck's window: samples at ck rising edges k T
+FIRST, LAST = 31, 230          # the dc deck's window: bits read at ck's rising edges k T
 THRESH = 2e-3                  # |y| below this is not judged
 
-path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dcwave.txt")
+# dcwave.txt holds a time column before each of yd, bs, vdd and cmpclk (the dc deck's wrdata line).
+# A latch that failed to regenerate shows here as a disagreement, where the weighted mean alone can look
+# plausible.
 
 
-def interp(x, xs, ys):
-    """Linear interpolation of the samples (xs, ys) at x; xs ascending."""
-    i = bisect_left(xs, x)
-    if i <= 0:
-        return ys[0]
-    if i >= len(xs):
-        return ys[-1]
-    x0, x1 = xs[i - 1], xs[i]
-    return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - x0) / (x1 - x0) if x1 > x0 else ys[i]
+class PostError(Exception):
+    pass
 
 
-t, y, bs, vdd = [], [], [], []
-try:
-    with open(path) as f:
-        for line in f:
-            cols = line.split()
-            if not cols:
-                continue
-            if len(cols) < 6:
-                sys.exit(f"dc_post: unparsed line in {path}: {line.strip()}")
-            t.append(float(cols[0]))
-            y.append(float(cols[1]))
-            bs.append(float(cols[3]))
-            vdd.append(float(cols[5]))
-except (OSError, ValueError) as exc:
-    sys.exit(f"dc_post: cannot read {path}: {exc}")
-if not t:
-    sys.exit(f"dc_post: {path} holds no samples")
-if t[-1] < LAST * T:
-    sys.exit(f"dc_post: the run ends at {t[-1]:.3e} s, before the window's last sample")
-half = 0.5 * vdd[0]
-errors = judged = 0
-for k in range(FIRST, LAST + 1):
-    y_dec = interp((k - 1) * T + 0.5 * T + 1e-9, t, y)   # decision of cycle k-1, 1 ns after p1 falls
-    bit = interp(k * T, t, bs) > half                     # latched bit seen at ck's rising edge k T
-    if abs(y_dec) > THRESH:
-        judged += 1
-        if (y_dec > 0) != bit:
+def read_wave(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise PostError(f"cannot read {path}: {exc}")
+    if data.shape[1] == 6:
+        raise PostError(f"{path} has no comparator clock: the dc deck must save v(xdut.cmpclk) and "
+                        "write it after v(vdd)")
+    if data.shape[1] != 8 or data.shape[0] < 2:
+        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, not 8")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0) or any(np.any(data[:, i] != t) for i in (2, 4, 6)):
+        raise PostError(f"{path}: time columns disagree or do not increase")
+    return t, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def rising_edges(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def check(t, y, bs, vdd, cmpclk, fclk):
+    """Wrong decisions in the window: the bit read at k T against y at the comparator clock's rising
+    edge in the half period before it (cycle k - 1's decision). A bit left between the levels is wrong."""
+    period = 1.0 / fclk
+    half = 0.5 * vdd[0]
+    if t[-1] < LAST * period:
+        raise PostError(f"the run ends at {t[-1]:.4e} s, before the window's last bit")
+    edges = rising_edges(t, cmpclk, half)
+    errors = judged = 0
+    for k in range(FIRST, LAST + 1):
+        mine = edges[(edges > (k - 0.5) * period) & (edges < k * period)]
+        if len(mine) != 1:
+            raise PostError(f"{len(mine)} comparator clock edges before ck rises at cycle {k}")
+        y_dec = np.interp(mine[0], t, y)
+        level = np.interp(k * period, t, bs)
+        if abs(level - half) < 0.6 * half:
+            judged += 1
             errors += 1
-print(f"decisions_judged = {judged}")
-print(f"decision_errors = {errors}")
+        elif abs(y_dec) > THRESH:
+            judged += 1
+            errors += (y_dec > 0) != (level > half)
+    return judged, errors
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dcwave.txt")
+    fclk = float(os.environ.get("SIGNOFF_FCLK", "2.56e6"))
+    try:
+        judged, errors = check(*read_wave(path), fclk)
+    except PostError as exc:
+        sys.exit(f"dc_post: {exc}")
+    print(f"decisions_judged = {judged}")
+    print(f"decision_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()
