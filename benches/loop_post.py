@@ -8,13 +8,13 @@ K1, K2, W1, W2 = 0.25, 0.25, 8.0, 16.0
 NAMES = ["time", "u", "x1", "x2", "y", "v(bs)", "v(xdut.cmpclk)", "v(vdd)", "v(nfclk)", "v(ndac)",
          "v(nrst)"]
 
-# Above this the columns of a fit are too near dependence for 5 % on each coefficient (the fit's
-# relative error grows with the condition number of the column-normalised matrix).
+# Condition number of a fit's column-normalised matrix above which it is refused: the ramp gives 1 to 2,
+# a constant input makes u's column and the constant's dependent.
 COND_MAX = 10.0
 
-# The comparator bench decides +-1 mV (0.98 mV at the comparator) right at every corner with nominal
-# devices, so the nominal comparator's offset lies inside 1 mV there: bits on |y| below it are counted
-# apart, not judged.
+# The comparator bench decides +-1 mV (0.97 mV at the comparator, on the adder) right at every corner
+# with nominal devices, so the comparator's offset there lies inside 1 mV: bits on |y| below it are
+# counted apart, not judged.
 BAND = 1e-3
 
 # Cycles after the reset release before the first one fitted: the integrators restart from reset.
