@@ -10,7 +10,7 @@
 .include ../cells/dacdrv.sp
 .options method=gear reltol=1e-4
 
-* Supplies, one a block to report each block's current
+* Supplies, one a block
 Vddc vddc 0 {vdd}
 Vdda vdda 0 {vdd}
 Vdds vdds 0 {vdd}

@@ -1,8 +1,6 @@
 * loop: the whole modulator on transistors under a slow input ramp, its states saved for loop_post.py
 * The ramp runs from din = -0.5 to +0.5 over cycles 6 to 46, so the input's weight is told from an offset
 * and no stretch of cycles sits at din = 0, where the ideal loop returns to y = 0 every fourth cycle.
-* The run starts from power-up (uic) with rst high for four cycles: at ss_cold the operating-point search
-* ends in NaN on every node, as in the settle deck.
 
 * Include
 .include ../cells/integ1.sp
@@ -30,6 +28,8 @@ vnr nrst 0 {ncrst}
 
 .save v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.yp) v(xdut.yn) v(bs)
 + v(xdut.cmpclk) v(vdd) v(nfclk) v(ndac) v(nrst)
+* Start from power-up (uic) with rst high for four cycles: at ss_cold the operating-point search ends in
+* NaN on every node, as in the settle deck.
 .tran {1/fclk} {ncycles/fclk} 0 10n uic
 * reltol 1e-4: at 1e-3 the solver resolves the StrongARM's regeneration only to about 3 mV (a +2.8 mV
 * input was decided 0 at tt, and decided 1 at 1e-4)
