@@ -20,7 +20,7 @@ sim:
 test: unit layout signoff
 
 unit:
-	python3 -m unittest discover -s tests -p 'test_*.py'
+	python3 tests/run.py
 
 signoff:
 	@mkdir -p build

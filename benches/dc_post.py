@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-FIRST, LAST = 31, 230          # the dc deck's window: bits read at ck's rising edges k T
+FIRST, LAST = 11, 210          # the dc deck's window: bits read at ck's rising edges k T
 THRESH = 2e-3                  # |y| below this is not judged
 
 # dcwave.txt holds a time column before each of yd, bs, vdd and cmpclk (the dc deck's wrdata line).

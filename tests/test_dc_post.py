@@ -7,7 +7,11 @@ import unittest
 import synth
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CYCLES = 232
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from dc_post import FIRST, LAST  # noqa: E402
+
+CYCLES = LAST + 2
+WINDOW = range(FIRST - 1, LAST)   # cycles whose bits the window reads
 
 
 def constant_input(din):
@@ -43,26 +47,26 @@ class DcPostTest(unittest.TestCase):
     def test_clean_run(self):
         loop = self.write()
         r = self.figures()
-        judged = sum(abs(loop["y"][n]) > 2e-3 for n in range(30, 230))
+        judged = sum(abs(loop["y"][n]) > 2e-3 for n in WINDOW)
         self.assertEqual(r["decisions_judged"], judged)
         self.assertGreater(judged, 150)
         self.assertEqual(r["decision_errors"], 0)
 
     def test_wrong_bits_counted(self):
         loop = self.write()
-        clear = [n for n in range(30, 230) if abs(loop["y"][n]) > 5e-3]
+        clear = [n for n in WINDOW if abs(loop["y"][n]) > 5e-3]
         self.write(flips=(clear[0], clear[50], clear[-1]))
         self.assertEqual(self.figures()["decision_errors"], 3)
 
     def test_bits_outside_the_window_ignored(self):
-        self.write(flips=(20, 29, 230))
+        self.write(flips=(FIRST - 6, FIRST - 2, LAST))
         self.assertEqual(self.figures()["decision_errors"], 0)
 
     def test_y_read_at_the_decision(self):
         loop, _ = synth.loop_case(cycles=CYCLES, u_of_t=constant_input(0.3))
         t_dec = loop["t_dec"]
         spans = []
-        for k in range(30, 230):
+        for k in WINDOW:
             wrong = -0.05 if loop["bit"][k] else 0.05
             spans.append((t_dec[k] - 9.5e-9, t_dec[k] - 2e-9, wrong))   # ck falls + 0.5 to 8 ns
         self.write(y_override=spans)
