@@ -1,21 +1,10 @@
-* noise: input-referred in-band thermal noise of the first integrator (the plan's sampled-noise method).
-* Each phase's network is held static (that phase's switches on, OTA1 in its loop) and its .noise output is
-* integrated far past the phase's bandwidth, which gives the variance sampled when the phase ends:
-*   phase 1: the voltage across Cs1 (top minus bottom plate, p side minus n side): the sampling switches'
-*            kT/C and whatever the input and vcmi nodes add; it enters the loop as the input does;
-*   phase 2: the virtual grounds (vgp - vgn) with Cs1 on the DAC references and OTA1 integrating into Ci1:
-*            the charge that Cs1 leaves on the virtual ground when phase 2 ends is Cs1 times this voltage,
-*            so it is input-referred as it stands (not the output's noise over k1, which counts the OTA's
-*            noise gain 1/beta that is not stored).
-* Thermal only: the kit's MOS models carry flicker noise, whose corner here lies near 1 MHz, so each
-* integral is taken as S(fw) fw + (integral of S from fw to 10 GHz), with fw = 10 MHz: thermal noise is
-* flat below the loop's bandwidth (40 to 60 MHz), flicker is not counted.
-* A sample at fs spreads its variance over 0 to fs/2, so the in-band share is 1/OSR. The direct in-band
-* share of phase 2 (its thermal density over the 10 kHz band) is added.
-*   vin = sqrt((var1 + var2)/OSR + S2(fw) 10 kHz), OSR = 128.
-* Floor: 4kT/(Cs1 OSR), Cs1 from the phase-1 input admittance at 1 kHz (it includes the bottom plate's
-* parasitics, so the floor it gives is a little low, never high); the deck stops with an error if its
-* estimate lies below the floor.
+* noise: input-referred in-band noise of the first integrator, thermal and chopped flicker
+* Thermal (the plan's sampled-noise method): each phase's static network integrated far past its bandwidth,
+* vin = sqrt((var1 + var2)/OSR + S2(fw) 10 kHz), each integral S(fw) fw + the integral from fw = 10 MHz up.
+* Flicker: OTA1's chopper turns the virtual grounds' excess density dS = S2 - S2(fw) into a sequence sampled
+* once a cycle and multiplied by (-1)^n, so the band 20 Hz to 10 kHz receives dS from both sidebands of
+* every odd multiple k fs/2 below fw, each with weight 1 (flicker_uv); flicker_cw_uv weights them by
+* (2/(k pi))^2 as a continuous-time chopper would, for comparison. total_uv = sqrt(vin^2 + flicker^2).
 .include ../cells/integ1.sp
 .param ph1=1
 vdd   vdd   0 {vdd}
@@ -40,8 +29,14 @@ vdnb  dnb  0 {vdd}
 vrst  rst  0 0
 vrstb rstb 0 {vdd}
 xbias ibias vbp vbpc vbn vbnc vcmi vdd vss bias
+* chopper held straight
+vch   ch   0 {vdd}
+vchb  chb  0 0
+vchx  chx  0 0
+vchxb chxb 0 {vdd}
+vfc   nfclk 0 {fclk}
 xi1   inp inn x1p x1n vrefp vrefn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b dp dpb dn dnb
-+     rst rstb vdd vss integ1
++     rst rstb ch chb chx chxb vdd vss integ1
 * DC paths: each virtual ground to vcmi and to its output (10 MOhm each: the loop then has a DC gain of 1
 * and the leakage into the virtual grounds, up to about 1.4 nA at ff_hot, moves them by millivolts only);
 * corner 1/(2 pi 10 MOhm 4 pF) = 4 kHz, far below the phase bandwidths that the estimate integrates.
@@ -51,15 +46,13 @@ rdcn  xi1.vgn vcmi 10meg noisy=0
 rfbp  x1p xi1.vgp 10meg noisy=0
 rfbn  x1n xi1.vgn 10meg noisy=0
 ecm   cmdc 0 vol='v(vbn)+100*(0.5*(v(x1p)+v(x1n))-v(vcm))'
-rcm   cmdc xi1.xota.cmc 1e9 noisy=0
+rcm   cmdc xi1.cmg 1e9 noisy=0
 * probes (noiseless): the voltage across Cs1, p minus n; the circuit temperature
 ecsp  csp 0 xi1.xsc.tp xi1.xsc.bp 1
 ecsn  csn 0 xi1.xsc.tn xi1.xsc.bn 1
 btmp  ntmp 0 V = temper
 .control
 set num_threads=1
-let osr = 128
-let kb = 1.380649e-23
 let fw = 10e6
 * phase 1
 alterparam ph1=1
@@ -76,38 +69,69 @@ let var1h = onoise_total^2
 set vvar1h = "$&var1h"
 setplot noise1
 let s1 = onoise_spectrum[0]^2
-set vs1 = "$&s1"
+let var1 = $vvar1h + s1*fw
+set vvar1 = "$&var1"
 * phase 2
 alterparam ph1=0
 reset
 op
+let f0 = 0.5*v(nfclk)
+set vf0 = "$&f0"
 noise v(xi1.vgp,xi1.vgn) vip dec 20 10meg 10g
 setplot noise4
 let var2h = onoise_total^2
 set vvar2h = "$&var2h"
 setplot noise3
 let s2 = onoise_spectrum[0]^2
-let var1 = $vvar1h + $vs1*fw
+set vs2 = "$&s2"
 let var2 = $vvar2h + s2*fw
-let vard = s2*10e3
-let cs1 = $vcs1
-let tk = $vtk
+set vvar2 = "$&var2"
+* flicker: the excess density in band (unchopped, for information) and around each odd k fs/2 below fw
+noise v(xi1.vgp,xi1.vgn) vip lin 101 20 10e3
+setplot previous
+let ds = onoise_spectrum^2 - $vs2
+let ds = ds*(ds gt 0)
+let fbb = mean(ds)*(10e3 - 20)
+set vfbb = "$&fbb"
+set vfsm = "0"
+set vfcw = "0"
+foreach k 1 3 5 7
+  let fa = $k*$vf0 - 10e3
+  let fb = $k*$vf0 + 10e3
+  noise v(xi1.vgp,xi1.vgn) vip lin 41 $&fa $&fb
+  setplot previous
+  let ds = onoise_spectrum^2 - $vs2
+  let ds = ds*(ds gt 0)
+  let vk = 2*mean(ds)*(10e3 - 20)
+  let fsm = $vfsm + vk
+  let fcw = $vfcw + vk*(2/($k*pi))^2
+  set vfsm = "$&fsm"
+  set vfcw = "$&fcw"
+end
 let osr = 128
 let kb = 1.380649e-23
-let vin = sqrt((var1 + var2)/osr + vard)
-let floor = sqrt(4*kb*tk/(cs1*osr))
-let p1uv = 1e6*sqrt(var1/osr)
-let p2uv = 1e6*sqrt(var2/osr)
-let dduv = 1e6*sqrt(vard)
+let vin = sqrt(($vvar1 + $vvar2)/osr + $vs2*10e3)
+let floor = sqrt(4*kb*$vtk/($vcs1*osr))
+let cs1pf = 1e12*$vcs1
+let p1uv = 1e6*sqrt($vvar1/osr)
+let p2uv = 1e6*sqrt($vvar2/osr)
+let dduv = 1e6*sqrt($vs2*10e3)
 let vinuv = 1e6*vin
 let flooruv = 1e6*floor
-let cs1pf = 1e12*cs1
+let fbbuv = 1e6*sqrt($vfbb)
+let fluv = 1e6*sqrt($vfsm)
+let fcwuv = 1e6*sqrt($vfcw)
+let totuv = sqrt(vinuv^2 + fluv^2)
 echo "cs1_pf = $&cs1pf"
 echo "phase1_uv = $&p1uv"
 echo "phase2_uv = $&p2uv"
 echo "direct_uv = $&dduv"
 echo "floor_uv = $&flooruv"
 echo "vin_uv = $&vinuv"
+echo "flicker_unchopped_uv = $&fbbuv"
+echo "flicker_cw_uv = $&fcwuv"
+echo "flicker_uv = $&fluv"
+echo "total_uv = $&totuv"
 if vin < floor
   echo "noise: the estimate lies below the kT/C floor: refused"
   quit 1

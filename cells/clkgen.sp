@@ -1,17 +1,6 @@
-* clkgen: NAND non-overlapping two-phase clock generator with delayed bottom-plate phases (filterforward).
-* ck high = phase 1. Each phase: NAND(ck or ckb, the other phase's delayed complement) -> two slow
-* inverters (gap delay) -> p1/p1b buffers -> two lighter slow inverters (p1 -> p1d delay) -> p1d/p1db
-* buffers. The feedback into the other phase's NAND is taken from the p1db/p2db buffer outputs, so a phase
-* rises only after the other phase's delayed clock has really fallen at its load.
-* Slow inverters use L = 1 um devices into L = 2 um MOS capacitors: their delay varies little over corners
-* (ss_hot slowest). Measured (benches/comp.sp): gap 6.1 ns tt, 7.2 ss_cold, 9.1 ss_hot, 5.7 ff_hot;
-* p1 -> p1d 1.3, 1.5, 2.0, 1.2 ns; each phase high for 184 ns (ss_hot) to 188 ns.
-* cmpclk = NOR(ck, p1d delayed, p2d) logically: it rises 1.3 ns (ff_hot) to 2.2 ns (ss_hot) after p1d falls
-* at the end of phase 1 (comparator evaluates; benches/comp.sp), and falls when p2d rises (comparator
-* precharges while p2 holds the adder's top plates at vcm, so its precharge kick is absorbed there),
-* staying low through phase 1.
-* Loads assumed: 200 fF on p1, p1b, p2, p2b; 300 fF on p1d, p1db, p2d, p2db; one StrongARM on cmpclk.
-.subckt clkgen ck p1 p1b p1d p1db p2 p2b p2d p2db cmpclk vdd vss
+* clkgen: non-overlapping phases, delayed bottom-plate phases, comparator clock and chopper phases
+* Measured (benches/comp.sp): gap 6.1 ns tt, 7.2 ss_cold, 9.1 ss_hot, 5.7 ff_hot; p1 to p1d 1.2 to 2.0 ns.
+.subckt clkgen ck rst p1 p1b p1d p1db p2 p2b p2d p2db cmpclk ch chb chx chxb vdd vss
 * ck input inverter (phase-2 NAND and cmpclk gate input); ck itself drives the phase-1 NAND
 XMi1p ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMi1n ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -115,4 +104,65 @@ XMcn2 cx ckb vss vss sg13_lv_nmos w=0.6u l=0.13u
 * cmpclk inverter: StrongARM clock load about 12 fF (tail gate 4u x 0.13u plus four 0.6u precharge gates)
 XMcbp cmpclk cn vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMcbn cmpclk cn vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* ---- chopper: divide-by-two on p2 falling, reset to ch ----
+* Clocked by p2 falling, not by ck: a ck edge swaps OTA1 inside a phase, 6 to 9 ns away from the
+* phase edges. The master follows q while p2 and p2d are high, the slave opens when both are low: the
+* swap comes with p2d falling, in the gap after Cs1 has left the virtual ground, and the latches never
+* open together (with p2 and p2b alone the slave still passed as p2b fell, and q toggled twice).
+XMr1p rsi rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMr1n rsi rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+* latch enables: me = p2 AND p2d, se = NOR(p2, p2d), and complements
+XMe1p men p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe2p men p2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe1n men p2 ex vss sg13_lv_nmos w=0.6u l=0.13u
+XMe2n ex p2d vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMe3p me men vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMe3n me men vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMf1p fx p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMf2p se p2d fx vdd sg13_lv_pmos w=1.2u l=0.13u
+XMf1n se p2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMf2n se p2d vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMf3p seb se vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMf3n seb se vss vss sg13_lv_nmos w=0.3u l=0.13u
+* master: ma = q, mb = NAND(ma, rsi)
+XMm1n q me ma vss sg13_lv_nmos w=0.3u l=0.13u
+XMm1p q men ma vdd sg13_lv_pmos w=0.6u l=0.13u
+XMm2p mb ma vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMm3p mb rsi vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMm2n mb ma mx vss sg13_lv_nmos w=0.6u l=0.13u
+XMm3n mx rsi vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMm4p mf mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMm4n mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMm5n mf men ma vss sg13_lv_nmos w=0.3u l=0.13u
+XMm5p mf me ma vdd sg13_lv_pmos w=0.6u l=0.13u
+* slave: sa = mb, qb = NOR(sa, rst), q = not qb
+XMv1n mb se sa vss sg13_lv_nmos w=0.3u l=0.13u
+XMv1p mb seb sa vdd sg13_lv_pmos w=0.6u l=0.13u
+XMv2p qx sa vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMv3p qb rst qx vdd sg13_lv_pmos w=1.2u l=0.13u
+XMv2n qb sa vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMv3n qb rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMv4p q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMv4n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMv5n q seb sa vss sg13_lv_nmos w=0.3u l=0.13u
+XMv5p q se sa vdd sg13_lv_pmos w=0.6u l=0.13u
+* non-overlap: each phase's NOR waits for the other phase's buffered output to fall
+XMh1p hx1 qb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMh2p hch chx hx1 vdd sg13_lv_pmos w=2u l=0.13u
+XMh1n hch qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMh2n hch chx vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMk1p kx1 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMk2p hchx ch kx1 vdd sg13_lv_pmos w=2u l=0.13u
+XMk1n hchx q vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMk2n hchx ch vss vss sg13_lv_nmos w=0.5u l=0.13u
+* buffers: about 100 fF on chb/chxb (output TG PMOS) and 70 fF on ch/chx
+XMb1p chb hch vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMb1n chb hch vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMb2p ch chb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMb2n ch chb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMb3p chxb hchx vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMb3n chxb hchx vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMb4p chx chxb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMb4n chx chxb vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends clkgen
