@@ -28,7 +28,9 @@ rin  inns inn 100
 vfc  nfclk 0 {fclk}
 vnw  nnw   0 {nwin}
 .save v(x1p) v(x1n) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnw) v(u)
-.tran 0.1n {(nwin+32.2)/fclk} 0 10n uic
+* 2 ns steps at most: after 10 ns steps through a quiet phase one mismatch sample of the planted fault
+* stopped as p2 fell ("timestep too small", design notes)
+.tran 0.1n {(nwin+32.2)/fclk} 0 2n uic
 .control
 set num_threads=1
 run
