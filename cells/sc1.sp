@@ -65,11 +65,4 @@ xci1n_12 vgn outn cap_cmim w=12.86u l=12.86u
 xci1n_13 vgn outn cap_cmim w=12.86u l=12.86u
 xci1n_14 vgn outn cap_cmim w=12.86u l=12.86u
 xci1n_15 vgn outn cap_cmim w=12.86u l=12.86u
-* --- wire estimates (removed once drawn)
-cwvgp vgp vss 20f ; wire estimate: virtual ground, Ci1 array to OTA input
-cwvgn vgn vss 20f ; wire estimate
-cwop outp vss 40f ; wire estimate: OTA output across the Ci1 array to Cs2, adder and CMFB
-cwon outn vss 40f ; wire estimate
-cwtp tp vss 10f ; wire estimate: Cs1 top-plate bus
-cwtn tn vss 10f ; wire estimate
 .ends sc1
