@@ -147,6 +147,14 @@ XMv4p q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMv4n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMv5n q seb sa vss sg13_lv_nmos w=0.3u l=0.13u
 XMv5p q se sa vdd sg13_lv_pmos w=0.6u l=0.13u
+* latch state capacitors, about 20 fF each
+* A latch node swings only about 2.6 fC, under ngspice's charge tolerance (chgtol, 10 fC), so the step
+* control never saw it: a 0.3 ns step at ff_hot landed the static latches in their other state before
+* p2 fell (design notes, failure 23). These make the swing 26 fC.
+xcma ma vss cap_cmim w=3.5u l=3.5u
+xcsa sa vss cap_cmim w=3.5u l=3.5u
+xcq q vss cap_cmim w=3.5u l=3.5u
+xcqb qb vss cap_cmim w=3.5u l=3.5u
 * non-overlap: each phase's NOR waits for the other phase's buffered output to fall
 XMh1p hx1 qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMh2p hch chx hx1 vdd sg13_lv_pmos w=2u l=0.13u
