@@ -79,3 +79,40 @@ def mos(d, kind, x0, y0, w, l=0.3, ng=1):
     d.via("Metal1", "Metal2", strips[0], yv)
     d.via("Metal1", "Metal2", strips[1], yv)
     return (xg, y0 - 0.45), (strips[0], yv), (strips[1], yv)
+
+
+def mosn(d, kind, x0, y0, w, l, ng=1):
+    """A kit MOS of any finger count, gate brought out as in mos(). Sources are joined on Metal1 above the
+    channel, drains on Metal2 across it. Returns the Metal2 landing points (x, y) of gate, source and drain."""
+    d.device(kind, x0, y0, w=f"{w}u", l=f"{l}u", ng=ng)
+    pitch = l + 0.38
+    h = w / ng
+    gates = [x0 + 0.34 + i * pitch for i in range(ng)]
+    for g in gates:
+        d.rect("GatPoly", g, y0 - 0.62, g + l, y0)
+    if ng > 1:
+        d.rect("GatPoly", gates[0], y0 - 0.62, gates[-1] + l, y0 - 0.32)
+    gc = round((gates[0] + l / 2) / 0.005) * 0.005   # on the 5 nm grid
+    d.rect("Cont", gc - 0.08, y0 - 0.53, gc + 0.08, y0 - 0.37)
+    xg = x0 - 0.55
+    d.rect("Metal1", xg - 0.195, y0 - 0.645, gc + 0.13, y0 - 0.255)
+    d.via("Metal1", "Metal2", xg, y0 - 0.45)
+    strips = [x0 + 0.15 + i * pitch for i in range(ng + 1)]
+    top = y0 + h
+    if ng > 1:
+        for s in strips[::2]:
+            d.rect("Metal1", s - 0.08, top - 0.1, s + 0.08, top + 0.56)
+        d.rect("Metal1", strips[0] - 0.08, top + 0.3, strips[-1 - ng % 2] + 0.08, top + 0.56)
+    ys, yd = y0 + 0.5, top - 0.5
+    d.via("Metal1", "Metal2", strips[0], ys)
+    drains = strips[1::2]
+    for s in drains:
+        d.via("Metal1", "Metal2", s, yd)
+    if len(drains) > 1:
+        d.rect("Metal2", drains[0], yd - 0.195, drains[-1], yd + 0.195)
+    return (xg, y0 - 0.45), (strips[0], ys), (strips[1], yd)
+
+
+def mos_width(l, ng):
+    """Active width of a kit MOS."""
+    return ng * (l + 0.38) + 0.3
