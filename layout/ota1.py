@@ -8,18 +8,31 @@ from kit import Drawing, mos_width, mosn  # noqa: E402
 d = Drawing("ota1")
 
 # routing channel between the NMOS row (below) and the PMOS row (above): one Metal3 track a net
-TRACKS = ["vss", "m1", "m2", "cmg", "f1", "f2", "gb1", "gb2", "inp", "inn", "g1", "g2", "ch", "chx", "chb", "chxb",
-          "outp", "outn", "on", "op", "ts", "s1", "s2", "vbpc", "vbp", "vdd"]
+# Each differential pair's tracks mirror about its group's centre, and each group lies between two supply
+# tracks (shields vss2 and vdd2 are strapped to vss and vdd at the left edge). Booster inputs f1/f2 and
+# outputs gb1/gb2 are kept apart (a Miller capacitance across the booster); the chopper clocks run alone.
+TRACKS = ["vss2", "gb1", "m1", "f1", "g1", "inp", "cmg", "inn", "g2", "f2", "m2", "gb2", "vss",
+          "ch", "chx", "chb", "chxb",
+          "vdd", "outp", "op", "s1", "vbpc", "ts", "vbp", "s2", "on", "outn", "vdd2"]
+SHIELD = {"vss2": "vss", "vdd2": "vdd"}
 PORTS = ["inp", "inn", "outp", "outn", "cmg", "vbp", "vbpc", "ch", "chb", "chx", "chxb", "vdd", "vss"]
 YT0 = 8.0
 track_y = {net: YT0 + k for k, net in enumerate(TRACKS)}
-YU = track_y["vdd"] + 3.0                      # PMOS row
+YU = YT0 + len(TRACKS) + 2.0                   # PMOS row
+span = {}                                      # x reach of each track
+
+
+def reach(x, net):
+    lo, hi = span.get(net, (x, x))
+    span[net] = (min(lo, x), max(hi, x))
+
 GAP = 1.3                                      # active to active in a row
 
 
 def riser_up(x, y, net):
     """NMOS row: Metal2 from a landing point up to the net's track."""
     yt = track_y[net]
+    reach(x, net)
     d.rect("Metal2", x - 0.13, y - 0.195, x + 0.13, yt + 0.195)
     d.via("Metal2", "Metal3", x, yt)
 
@@ -27,6 +40,7 @@ def riser_up(x, y, net):
 def riser_down(x, y, net):
     """PMOS row: Metal4 from a landing point down to the net's track, clear of the NMOS row's Metal2."""
     yt = track_y[net]
+    reach(x, net)
     d.via("Metal2", "Metal4", x, y)
     d.rect("Metal4", x - 0.13, yt - 0.195, x + 0.13, y + 0.195)
     d.via("Metal3", "Metal4", x, yt)
@@ -116,11 +130,20 @@ d.rect("Metal5", xb - 0.31, yb - 0.31, XC, yb + 0.31)
 d.via("Metal4", "Metal5", xb, yb)
 for xv, yv, net in ((xt, yt, "outp"), (xb, yb, "outn")):
     y = track_y[net]
+    reach(xv, net)
     d.rect("Metal4", xv - 0.13, min(y, yv) - 0.195, xv + 0.13, max(y, yv) + 0.195)
     d.via("Metal3", "Metal4", xv, y)
 
+# each track only as long as its risers reach (ports to their pins at the left edge)
+for shield, net in SHIELD.items():
+    span[shield] = (0.5, XR)
+    y0, y1 = sorted((track_y[shield], track_y[net]))
+    d.rect("Metal2", 0.37, y0 - 0.195, 0.63, y1 + 0.195)
+    d.via("Metal2", "Metal3", 0.5, y0)
+    d.via("Metal2", "Metal3", 0.5, y1)
 for net, y in track_y.items():
-    d.rect("Metal3", 0.0, y - 0.2, XC - 1.0, y + 0.2)
+    lo, hi = span[net]
+    d.rect("Metal3", 0.0 if net in PORTS else lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
     if net in PORTS:
         d.pin("Metal3", net, 0.0, y - 0.2, 1.0, y + 0.2)
 
