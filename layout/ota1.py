@@ -7,38 +7,50 @@ from kit import Drawing, mos_width, mosn  # noqa: E402
 
 d = Drawing("ota1")
 
-# routing channel between the NMOS row (below) and the PMOS row (above): one Metal3 track a net
-# Each differential pair's tracks mirror about its group's centre, and each group lies between two supply
-# tracks (shields vss2 and vdd2 are strapped to vss and vdd at the left edge). Booster inputs f1/f2 and
-# outputs gb1/gb2 are kept apart (a Miller capacitance across the booster); the chopper clocks run alone.
-TRACKS = ["vss2", "gb1", "m1", "f1", "g1", "inp", "cmg", "inn", "g2", "f2", "m2", "gb2", "vss",
-          "ch", "chx", "chb", "chxb",
-          "vdd", "outp", "op", "s1", "vbpc", "ts", "vbp", "s2", "on", "outn", "vdd2"]
-SHIELD = {"vss2": "vss", "vdd2": "vdd"}
+# Rows, bottom to top: the sinks' long halves (row B), channel B, the other NMOS (row A), channel A, the PMOS.
+# Channel A: the two nets of each differential pair on adjacent tracks between quiet ones, so that both see
+# the same neighbours and nearly the same riser length; booster inputs f1/f2 apart from outputs gb1/gb2 (a
+# Miller capacitance across the booster); the chopper clocks between vss and vdd. Shields vss2..vss6 and
+# vdd2, vdd3 are strapped to vss and vdd at the left edge.
+TRACKS = ["vss2", "m1", "m2", "cmg", "vss6", "gb1", "gb2", "vss3", "f1", "f2", "vss4", "g1", "g2", "vss5", "inp", "inn",
+          "vss", "ch", "chx", "chb", "chxb", "vdd",
+          "outp", "outn", "vbpc", "op", "on", "vdd3", "s1", "s2", "vbp", "ts", "vdd2"]
+SHIELD = {"vss2": "vss", "vss3": "vss", "vss4": "vss", "vss5": "vss", "vss6": "vss", "vdd2": "vdd", "vdd3": "vdd"}
+TRACKS_B = ["vss", "m1", "cmg", "m2"]          # channel B, strapped to channel A on Metal4 at the left edge
 PORTS = ["inp", "inn", "outp", "outn", "cmg", "vbp", "vbpc", "ch", "chb", "chx", "chxb", "vdd", "vss"]
 YT0 = 8.0
 track_y = {net: YT0 + k for k, net in enumerate(TRACKS)}
+track_b = {net: -5.0 + k for k, net in enumerate(TRACKS_B)}
 YU = YT0 + len(TRACKS) + 2.0                   # PMOS row
-span = {}                                      # x reach of each track
-
-
-def reach(x, net):
-    lo, hi = span.get(net, (x, x))
-    span[net] = (min(lo, x), max(hi, x))
-
+YB = -8.2                                      # row B
 GAP = 1.3                                      # active to active in a row
+span = {}                                      # x reach of each track
+span_b = {}
+
+
+def reach(x, net, spans=span):
+    lo, hi = spans.get(net, (x, x))
+    spans[net] = (min(lo, x), max(hi, x))
 
 
 def riser_up(x, y, net):
-    """NMOS row: Metal2 from a landing point up to the net's track."""
+    """Row A: Metal2 from a landing point up to the net's track."""
     yt = track_y[net]
     reach(x, net)
     d.rect("Metal2", x - 0.13, y - 0.195, x + 0.13, yt + 0.195)
     d.via("Metal2", "Metal3", x, yt)
 
 
+def riser_b(x, y, net):
+    """Row B: Metal2 up to channel B."""
+    yt = track_b[net]
+    reach(x, net, span_b)
+    d.rect("Metal2", x - 0.13, y - 0.195, x + 0.13, yt + 0.195)
+    d.via("Metal2", "Metal3", x, yt)
+
+
 def riser_down(x, y, net):
-    """PMOS row: Metal4 from a landing point down to the net's track, clear of the NMOS row's Metal2."""
+    """PMOS row: Metal4 from a landing point down to the net's track, clear of row A's Metal2."""
     yt = track_y[net]
     reach(x, net)
     d.via("Metal2", "Metal4", x, y)
@@ -75,6 +87,9 @@ def inter(pattern, a, b, tap=None, every=4):
     return out
 
 
+ABBA = "ABBAABBAABBA"
+SINK = "ABBA" * 5 + "AB"                       # 11 units a side
+
 # PMOS row. Units: (w, l, ng, gate, source, drain)
 DUMMY = (4, 0.375, 1, "ts", "ts", "ts")        # shorted: dropped in LVS
 pair = ([("tap", "ts"), DUMMY]
@@ -86,12 +101,12 @@ x = row(YU, "pmos", pair, x, riser_down)
 x1_ts = x - GAP + 1.0
 x += 3.0                                       # well to well, ts against vdd
 x0_vdd = x - 1.0
-pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"),                      # tail, 5 um fingers
-          (2.5, 2, 1, "vbp", "vdd", "gb1"), (2.5, 2, 1, "vbp", "vdd", "gb2"), ("tap", "vdd")]
-         + inter("ABBAABBAABBA", (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd")
+pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"), ("tap", "vdd")]          # tail, 5 um fingers
+         + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd")
          + [("tap", "vdd")]
-         + inter("ABBAABBAABBA", (20, 0.5, 4, "vbpc", "s1", "on"), (20, 0.5, 4, "vbpc", "s2", "op"), "vdd", 2)
-         + [("tap", "vdd"),
+         + inter(ABBA, (20, 0.5, 4, "vbpc", "s1", "on"), (20, 0.5, 4, "vbpc", "s2", "op"), "vdd", 2)
+         + [("tap", "vdd"), (2.5, 2, 1, "vbp", "vdd", "gb1"), (2.5, 2, 1, "vbp", "vdd", "gb2"),  # booster loads
+            ("tap", "vdd"),
             (16, 0.3, 4, "chb", "op", "outp"), (16, 0.3, 4, "chb", "on", "outn"),    # output chopper TGs
             ("tap", "vdd"), (16, 0.3, 4, "chxb", "op", "outn"), (16, 0.3, 4, "chxb", "on", "outp"), ("tap", "vdd")])
 x = row(YU, "pmos", pside, x, riser_down)
@@ -100,25 +115,37 @@ for xa, xb in ((x0_ts, x1_ts), (x0_vdd, x1_vdd)):
     d.rect("NWell", xa, YU - 1.2, xb, YU + 5.0 + 1.9)
 xp_end = x
 
-# NMOS row: input chopper under the pair, then the sinks (self-cascode units, ABBA between sides)
-SINK = ("ABBA" * 5 + "AB")
-nside = [("tap", "vss"), (4, 0.3, 1, "ch", "inp", "g1"), (4, 0.3, 1, "ch", "inn", "g2"),
-         (4, 0.3, 1, "chx", "inp", "g2"), (4, 0.3, 1, "chx", "inn", "g1"), ("tap", "vss")]
-for k, c in enumerate(SINK):
-    f, m = ("f1", "m1") if c == "A" else ("f2", "m2")
-    nside += [(5, 1, 1, "cmg", m, f), (2.5, 4, 1, "cmg", "vss", m)]
-    if k % 4 == 3:
-        nside.append(("tap", "vss"))
-nside += [("tap", "vss")]
-nside += inter("ABBAABBAABBA", (5, 0.5, 1, "gb1", "f1", "on"), (5, 0.5, 1, "gb2", "f2", "op"))  # folding cascodes
-nside += [("tap", "vss"), (3, 1, 1, "f1", "vss", "gb1"), (3, 1, 1, "f2", "vss", "gb2"),      # boosters
-          ("tap", "vss"),
-          (8, 0.3, 2, "ch", "op", "outp"), (8, 0.3, 2, "ch", "on", "outn"),
-          (8, 0.3, 2, "chx", "op", "outn"), (8, 0.3, 2, "chx", "on", "outp"), ("tap", "vss")]
-xn_end = row(0.0, "nmos", nside, 1.0, riser_up)
+# row A: input chopper under the pair, the sinks' upper halves (ABBA between sides), folding cascodes,
+# boosters, output chopper NMOS
+# a tap between chopper switches: each g riser then has vss, not another switch's clock, beside it
+arow = [("tap", "vss"), (4, 0.3, 1, "ch", "inp", "g1"), ("tap", "vss"), (4, 0.3, 1, "ch", "inn", "g2"),
+        ("tap", "vss"), (4, 0.3, 1, "chx", "inp", "g2"), ("tap", "vss"), (4, 0.3, 1, "chx", "inn", "g1"),
+        ("tap", "vss")]
+arow += inter(SINK, (5, 1, 1, "cmg", "m1", "f1"), (5, 1, 1, "cmg", "m2", "f2"), "vss")
+arow += [("tap", "vss")]
+arow += inter(ABBA, (5, 0.5, 1, "gb1", "f1", "on"), (5, 0.5, 1, "gb2", "f2", "op"), "vss")
+arow += [("tap", "vss"), (3, 1, 1, "f1", "vss", "gb1"), (3, 1, 1, "f2", "vss", "gb2"),      # boosters
+         ("tap", "vss"),
+         (8, 0.3, 2, "ch", "op", "outp"), (8, 0.3, 2, "ch", "on", "outn"), ("tap", "vss"),
+         (8, 0.3, 2, "chx", "op", "outn"), (8, 0.3, 2, "chx", "on", "outp"), ("tap", "vss")]
+xa_end = row(0.0, "nmos", arow, 1.0, riser_up)
+
+# row B: the sinks' long lower halves
+brow = [("tap", "vss")] + inter(SINK, (2.5, 4, 1, "cmg", "vss", "m1"), (2.5, 4, 1, "cmg", "vss", "m2"), "vss", 3)
+brow += [("tap", "vss")]
+xb_end = row(YB, "nmos", brow, 1.0, riser_b)
+
+# channel B to channel A
+for k, net in enumerate(TRACKS_B):
+    xs = -1.0 - k
+    reach(xs, net, span_b)
+    reach(xs, net)
+    d.via("Metal3", "Metal4", xs, track_b[net])
+    d.via("Metal3", "Metal4", xs, track_y[net])
+    d.rect("Metal4", xs - 0.13, track_b[net] - 0.195, xs + 0.13, track_y[net] + 0.195)
 
 # load capacitor beside the channel, top plate (TopMetal1) outp, bottom plate (Metal5) outn
-XR = max(xp_end, xn_end)
+XR = max(xp_end, xa_end, xb_end)
 XC, YC = XR + 6.0, track_y["vss"]
 d.device("cmim", XC, YC, w="14u", l="14u")
 xt, yt = XC - 2.5, YC + 11.0
@@ -143,8 +170,11 @@ for shield, net in SHIELD.items():
     d.via("Metal2", "Metal3", 0.5, y1)
 for net, y in track_y.items():
     lo, hi = span[net]
-    d.rect("Metal3", 0.0 if net in PORTS else lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
+    d.rect("Metal3", min(lo - 0.5, 0.0) if net in PORTS else lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
     if net in PORTS:
         d.pin("Metal3", net, 0.0, y - 0.2, 1.0, y + 0.2)
+for net, y in track_b.items():
+    lo, hi = span_b[net]
+    d.rect("Metal3", lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
 
 d.write("build/gds/ota1.gds")
