@@ -7,7 +7,8 @@ from kit import Drawing, mos_width, mosn  # noqa: E402
 
 d = Drawing("ota1")
 
-# Rows, bottom to top: the sinks' long halves (row B), channel B, the other NMOS (row A), channel A, the PMOS.
+# Rows, bottom to top: the sinks' long halves (row B), channel B, the other NMOS (row A), channel A, the PMOS
+# (row P), channel C, the PMOS sources (row Q).
 # Channel A: the two nets of each differential pair on adjacent tracks between quiet ones, so that both see
 # the same neighbours and nearly the same riser length; booster inputs f1/f2 apart from outputs gb1/gb2 (a
 # Miller capacitance across the booster); the chopper clocks between vss and vdd. Shields vss2..vss6 and
@@ -17,15 +18,20 @@ TRACKS = ["vss2", "m1", "m2", "cmg", "vss6", "gb1", "gb2", "vss3", "f1", "f2", "
           "outp", "outn", "vbpc", "op", "on", "vdd3", "s1", "s2", "vbp", "ts", "vdd2"]
 SHIELD = {"vss2": "vss", "vss3": "vss", "vss4": "vss", "vss5": "vss", "vss6": "vss", "vdd2": "vdd", "vdd3": "vdd"}
 TRACKS_B = ["vss", "m1", "cmg", "m2"]          # channel B, strapped to channel A on Metal4 at the left edge
+TRACKS_C = ["vdd", "s1", "s2", "vbp"]          # channel C, strapped on Metal4 through gaps in row P
 PORTS = ["inp", "inn", "outp", "outn", "cmg", "vbp", "vbpc", "ch", "chb", "chx", "chxb", "vdd", "vss"]
 YT0 = 8.0
 track_y = {net: YT0 + k for k, net in enumerate(TRACKS)}
 track_b = {net: -5.0 + k for k, net in enumerate(TRACKS_B)}
 YU = YT0 + len(TRACKS) + 2.0                   # PMOS row
 YB = -8.2                                      # row B
+track_c = {net: YU + 7.5 + k for k, net in enumerate(TRACKS_C)}
+YQ = YU + 7.5 + len(TRACKS_C) + 1.0            # row Q
 GAP = 1.3                                      # active to active in a row
 span = {}                                      # x reach of each track
 span_b = {}
+span_c = {}
+straps = []
 
 
 def reach(x, net, spans=span):
@@ -49,6 +55,14 @@ def riser_b(x, y, net):
     d.via("Metal2", "Metal3", x, yt)
 
 
+def riser_q(x, y, net):
+    """Row Q: Metal2 down to channel C."""
+    yt = track_c[net]
+    reach(x, net, span_c)
+    d.rect("Metal2", x - 0.13, yt - 0.195, x + 0.13, y + 0.195)
+    d.via("Metal2", "Metal3", x, yt)
+
+
 def riser_down(x, y, net):
     """PMOS row: Metal4 from a landing point down to the net's track, clear of row A's Metal2."""
     yt = track_y[net]
@@ -62,6 +76,10 @@ def row(y0, kind, items, x, riser):
     """Place a row's taps and devices left to right; returns the x after the last."""
     tap = "ptap1" if kind == "nmos" else "ntap1"
     for it in items:
+        if it[0] == "strap":                    # a free column for a Metal4 strap from channel C
+            straps.append((x + 0.5, it[1]))
+            x += 1.3
+            continue
         if it[0] == "tap":
             d.device(tap, x, y0, w="1u", l="1u")
             d.via("Metal1", "Metal2", x + 0.5, y0 + 0.5)
@@ -101,10 +119,9 @@ x = row(YU, "pmos", pair, x, riser_down)
 x1_ts = x - GAP + 1.0
 x += 3.0                                       # well to well, ts against vdd
 x0_vdd = x - 1.0
-pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"), ("tap", "vdd")]          # tail, 5 um fingers
-         + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd")
-         + [("tap", "vdd")]
-         + inter(ABBA, (20, 0.5, 4, "vbpc", "s1", "on"), (20, 0.5, 4, "vbpc", "s2", "op"), "vdd", 2)
+cas = inter(ABBA, (20, 0.5, 4, "vbpc", "s1", "on"), (20, 0.5, 4, "vbpc", "s2", "op"), "vdd", 2)
+pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"), ("tap", "vdd"), ("strap", "vbp"), ("strap", "vdd")]
+         + cas[:8] + [("strap", "s1"), ("strap", "s2")] + cas[8:]
          + [("tap", "vdd"), (2.5, 2, 1, "vbp", "vdd", "gb1"), (2.5, 2, 1, "vbp", "vdd", "gb2"),  # booster loads
             ("tap", "vdd"),
             (16, 0.3, 4, "chb", "op", "outp"), (16, 0.3, 4, "chb", "on", "outn"),    # output chopper TGs
@@ -114,6 +131,18 @@ x1_vdd = x - GAP + 1.0
 for xa, xb in ((x0_ts, x1_ts), (x0_vdd, x1_vdd)):
     d.rect("NWell", xa, YU - 1.2, xb, YU + 5.0 + 1.9)
 xp_end = x
+
+# row Q: the PMOS sources over the cascodes, ABBA
+xq0 = straps[1][0] + 1.0
+qrow = [("tap", "vdd")] + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd") + [("tap", "vdd")]
+x = row(YQ, "pmos", qrow, xq0 + 1.0, riser_q)
+d.rect("NWell", xq0, YQ - 1.2, x - GAP + 1.0, YQ + 5.0 + 1.9)
+for xs, net in straps:
+    reach(xs, net, span_c)
+    reach(xs, net)
+    d.via("Metal3", "Metal4", xs, track_c[net])
+    d.via("Metal3", "Metal4", xs, track_y[net])
+    d.rect("Metal4", xs - 0.13, track_y[net] - 0.195, xs + 0.13, track_c[net] + 0.195)
 
 # row A: input chopper under the pair, the sinks' upper halves (ABBA between sides), folding cascodes,
 # boosters, output chopper NMOS
@@ -173,8 +202,9 @@ for net, y in track_y.items():
     d.rect("Metal3", min(lo - 0.5, 0.0) if net in PORTS else lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
     if net in PORTS:
         d.pin("Metal3", net, 0.0, y - 0.2, 1.0, y + 0.2)
-for net, y in track_b.items():
-    lo, hi = span_b[net]
-    d.rect("Metal3", lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
+for tracks, spans in ((track_b, span_b), (track_c, span_c)):
+    for net, y in tracks.items():
+        lo, hi = spans[net]
+        d.rect("Metal3", lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
 
 d.write("build/gds/ota1.gds")
