@@ -13,8 +13,8 @@ d = Drawing("ota1")
 # the same neighbours and nearly the same riser length; booster inputs f1/f2 apart from outputs gb1/gb2 (a
 # Miller capacitance across the booster); the chopper clocks between vss and vdd. Shields vss2..vss6 and
 # vdd2, vdd3 are strapped to vss and vdd at the left edge.
-TRACKS = ["vss2", "m1", "m2", "cmg", "vss6", "gb1", "gb2", "vss3", "f1", "f2", "vss4", "g1", "g2", "vss5", "inp", "inn",
-          "vss", "ch", "chx", "chb", "chxb", "vdd",
+TRACKS = ["vss2", "m1", "m2", "cmg", "vss6", "gb1", "gb2", "vss3", "f1", "f2", "vss4", "g1", "g2", "vss5",
+          "inp", "inn", "vss", "ch", "chx", "chb", "chxb", "vdd",
           "outp", "outn", "vbpc", "op", "on", "vdd3", "s1", "s2", "vbp", "ts", "vdd2"]
 SHIELD = {"vss2": "vss", "vss3": "vss", "vss4": "vss", "vss5": "vss", "vss6": "vss", "vdd2": "vdd", "vdd3": "vdd"}
 TRACKS_B = ["vss", "m1", "cmg", "m2"]          # channel B, strapped to channel A on Metal4 at the left edge
@@ -125,7 +125,8 @@ pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"), ("tap", "vdd"), ("str
          + [("tap", "vdd"), (2.5, 2, 1, "vbp", "vdd", "gb1"), (2.5, 2, 1, "vbp", "vdd", "gb2"),  # booster loads
             ("tap", "vdd"),
             (16, 0.3, 4, "chb", "op", "outp"), (16, 0.3, 4, "chb", "on", "outn"),    # output chopper TGs
-            ("tap", "vdd"), (16, 0.3, 4, "chxb", "op", "outn"), (16, 0.3, 4, "chxb", "on", "outp"), ("tap", "vdd")])
+            ("tap", "vdd"), (16, 0.3, 4, "chxb", "op", "outn"), (16, 0.3, 4, "chxb", "on", "outp"),
+            ("tap", "vdd")])
 x = row(YU, "pmos", pside, x, riser_down)
 x1_vdd = x - GAP + 1.0
 for xa, xb in ((x0_ts, x1_ts), (x0_vdd, x1_vdd)):
@@ -134,7 +135,8 @@ xp_end = x
 
 # row Q: the PMOS sources over the cascodes, ABBA
 xq0 = straps[1][0] + 1.0
-qrow = [("tap", "vdd")] + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd") + [("tap", "vdd")]
+qrow = ([("tap", "vdd")] + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd")
+        + [("tap", "vdd")])
 x = row(YQ, "pmos", qrow, xq0 + 1.0, riser_q)
 d.rect("NWell", xq0, YQ - 1.2, x - GAP + 1.0, YQ + 5.0 + 1.9)
 for xs, net in straps:
