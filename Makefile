@@ -36,7 +36,7 @@ signoff:
 
 layout:
 	@mkdir -p build/gds
-	@for script in layout/sc1.py; do \
+	@for script in layout/sc1.py layout/ota1.py; do \
 	  echo "klayout $$script"; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
 	done
