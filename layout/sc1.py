@@ -80,6 +80,7 @@ def lane_x(net):
     return XA - 2.0 - LANE[net]
 
 
+reach = {}                                   # (channel, net): rightmost via on its lane
 for r in range(NR):
     for c in range(NC):
         ux, uy = XA + c * PX, YA + r * PY
@@ -95,18 +96,30 @@ for r in range(NR):
         d.rect("TopMetal1", ux + 8.0, uy + 12.0, ux + 10.0, ty + 0.82)
         d.topvia(ux + 9.0, ty)
         d.via("Metal4", "Metal5", ux + 9.0, ty)
+        reach[r, TOPNET[kind]] = max(reach.get((r, TOPNET[kind]), 0.0), ux + 9.0)
         by = lane_y(r - 1, BOTNET[kind])
         d.rect("Metal5", ux + 1.5, by - 0.31, ux + 2.5, uy - 0.5)
         d.via("Metal4", "Metal5", ux + 2.0, by)
+        reach[r - 1, BOTNET[kind]] = max(reach.get((r - 1, BOTNET[kind]), 0.0), ux + 2.0)
+
+# dummy ring on vss: TopMetal1 straps along the outer rows and columns, down to the vss track
+XE, YE = XA + (NC - 1) * PX, YA + (NR - 1) * PY
+for y in (YA, YE):
+    d.rect("TopMetal1", XA + 3.0, y + 5.0, XE + 5.0, y + 7.0)
+for x in (XA, XE):
+    d.rect("TopMetal1", x + 3.0, YA + 5.0, x + 5.0, YE + 7.0)
+d.rect("TopMetal1", XA + 3.0, track_y["vss"] - 0.82, XA + 5.0, YA + 7.0)
+d.topvia(XA + 4.0, track_y["vss"])
+d.via("Metal3", "Metal5", XA + 4.0, track_y["vss"])
 
 for net in LANE:
     xv = lane_x(net)
-    rows = range(NR - 1)
+    rows = [r for r in range(NR - 1) if (r, net) in reach]
     for r in rows:
         y = lane_y(r, net)
-        d.rect("Metal4", xv - 0.25, y - 0.25, XA + NC * PX - 0.5, y + 0.25)
+        d.rect("Metal4", xv - 0.25, y - 0.25, reach[r, net] + 0.5, y + 0.25)
         d.via("Metal2", "Metal4", xv, y)
-    d.rect("Metal2", xv - 0.2, track_y[net] - 0.2, xv + 0.2, lane_y(NR - 2, net) + 0.2)
+    d.rect("Metal2", xv - 0.2, track_y[net] - 0.2, xv + 0.2, lane_y(max(rows), net) + 0.2)
     d.via("Metal2", "Metal3", xv, track_y[net])
 
 d.write("build/gds/sc1.gds")
