@@ -1,9 +1,11 @@
 # filterforward: design notes
 
-Each design failure met while building the first cut, with its cause and fix, then the changes made to the
-plan and the figures still open. Runs are named by their command and time (on 2026-12-20, and from 00:00
-on 2026-12-21, on this project's 8-core machine); "signoff sim BENCH" means `signoff sim
-signoff/filterforward.toml BENCH`, or the same deck run by hand from the folder it writes.
+Each design failure met while building the circuit, with its cause and fix, then the changes made to the
+plan, the simulation time, the corners at their crossings, the layout and the figures still open. Runs are
+named by their command and time (on 2026-12-20, and on 2026-12-21 from 00:00, on this project's 8-core
+machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the same deck run
+by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
+circuit and the first layouts. Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
 
@@ -158,13 +160,107 @@ input common-mode edges). Since then 60 offset samples at ss_cold (30 with the p
 (signoff sim offset, 23:01 to 23:43), and so did every mismatch sample of the CI runs C3 and C4. The dc
 deck still stalls at reltol 1e-3 (Simulation time): a second cause, not found yet.
 
+**15. OTA2's fold node overloaded at each p2d step (design review F2).** OTA2 had a 20 uA tail over
+15 uA sinks and 5 uA folding branches. At each p2d step Cs2's bottom plates jump from x1 to vcm, the
+weakly inverted pair splits far past a sink's share, and the folding cascode cut off: in a 20-cycle
+scratch copy of the power deck (tt, reltol 1e-4, 05:14) the fold nodes rose by 152 mV, to 0.415 V, at
+each such step. Fix: a 10 uA tail under 15 uA sinks, so each sink carries about 1.4 times the whole tail
+and the folding branches (9 to 11 uA) keep 4 to 5 uA in the cascode when the pair switches fully. The
+same deck (05:10) shows the fold nodes at 0.268 to 0.271 V, moving 19 mV at most across a p2d step.
+
+**16. OTA2 short of swing (design review R5): attempts 2 to 4.** Scratch swing deck, the ota2 bench's
+forced-output copy, 05:03 to 05:08. Attempt 2 (the new currents only, sources at vbp under cascodes at
+vbpc): 258, 228, 157 and 208 mV per side at tt, ss_cold, ss_hot and ff_hot. At ss_hot a source at vbp's
+density needs 0.24 V and has 0.22 V, so it sits in triode at balance; with ideal loads the NMOS side
+alone reaches 213 mV, with an ideal NMOS side the PMOS stack alone 99 mV. Wider cascodes, a source
+without its cascode and a self-cascoded source all stayed at 152 to 192 mV. Attempt 3 (uncascoded L = 4u
+loads at a quarter of vbp's density, from a local reference): 278, 303, 227, 224 mV, but 43.5 to 45.3 dB
+and 40 dB only out to 200 mV at ss_hot, at 45 uW. Attempt 4, taken: uncascoded loads w=70u l=6u
+mirroring a local reference (two vbn-unit copies in series into a w=20u l=6u diode, 2.6 to 3.2 uA) at
+a ratio of 3.5, NMOS folding cascodes w=20u, vbnc's triode device 0.7u: the row is met at every corner
+and crossing (Results). The swing bench holds the output common mode at vcm; the real CMFB leaves it
+off by cm_err, up to -14.9 mV at ff_hot and 1.08 V, so about 205 mV of the downward swing is real
+margin.
+
+**17. The chopper's divider toggled twice.** The master and slave latches were first enabled by p2 and
+p2b; p2b leads p2 by a stage, so both latches were open at once and the divider toggled twice at the
+first p2 rise after reset (tt hand run). Fix: the master is enabled by p2 AND p2d, the slave by
+NOR(p2, p2d); the phases swap at p2d falling, 1.5 to 2 ns after p2 falls and before p1 rises.
+
+**18. OTA1 short of swing (design review F5): three attempts, row unmet.** As built, 123.6 mV per side
+at ss_hot and 118.5 mV at ff_hot and 1.08 V against 200 mV (signoff sim ota1_ac, 06:12 and 06:16). Scratch
+swing deck, 05:15 to 05:30. Attempt 1, PMOS sources from their own reference at 0.125 uA/um: 159 mV at
+ss_hot and 4 to 7 dB more gain, but the noise rose to 25.5 uV at ff_hot, over the noise row's 25 uV.
+Attempt 2, boosters w=6u l=2u to lower the fold nodes: 198 to 212 mV at ss_cold, 2 mV more at ss_hot,
+noise 23.5 uV. Attempt 3, a local cascode gate that squeezes the sources to 0.11 V: 201 mV at ss_hot but
+57 dB, a weaker OTA (as OTA2's attempt 1). At 1.08 V a PMOS source at vbp's density needs 0.24 V and its
+cascode 0.14 V above the output, against 0.28 V available; meeting the row needs a lower-density vbp
+with vbpc about 0.05 V nearer vdd, whose noise cost attempt 1 shows. Not taken; the row stays pending
+with its best figure.
+
+**19. The loop fit read y inside the comparator's kickback.** The first loop fit read y as the
+comparator clock crossed 50 %. Within 0.3 ns of that instant y moves by up to 7 mV and its common mode by
+-46 mV (tt), and the ratios came out 8.52 and 17.24 with 1.4 mV rms of residual. Fix: the coefficients
+are fitted on the values held as ck falls (ratios 8.000 and 16.000), and the decisions are judged as
+the comparator clock passes 20 % of vdd, before the kickback. dc_post.py now reads y at the same instant
+(it read y 1 ns after ck fell).
+
+**20. Wrong decisions at reltol 1e-3: the solver's steps in the regeneration.** The loop bench at
+reltol 1e-3 decided +2.8 mV as 0 (tt) and +1.9 mV at ss_cold; at 1e-4 the same cycles were right. A
+scratch comparator deck on the real adder and clock generator (06:04 to 06:50) found the smallest input
+decided right: 1.48 mV at 1e-3 (wrong at 0.89 and 0.95 mV), 0.49 mV at 1e-4. A tighter truncation
+bound (trtol 0.7) fixed it at the cost of 1e-4; twelve bench breakpoints 50 ps apart around the
+comparator clock's edge fixed it for 7 % more time, but their timing must be set per corner. The loop
+and dc decks keep reltol 1e-4.
+
+**21. Stalls at reltol 1e-3 at the DAC edges (not found).** On the chopped circuit, 60-cycle copies of
+the dc deck at reltol 1e-3 stalled at din = -0.5 (2.94 us) and 0 (14.27 us) and ran through at +0.5 and
+-0.25 (06:04 to 06:50). Each stall is 14.8 ns after ck falls, 0.2 ns before p2d crosses mid-rail, where
+p2d, the DAC drivers, the chopper divider's master latch, the comparator clock's fall and the SR latch all
+switch within 0.5 ns; it is deterministic (the same instant and counts with itl4 = 100), and no analog
+node is overloaded there (OTA1's fold nodes at 0.29 V, OTA2's at 0.27 V). The node named, vrefp, is the
+first free node in the equation order, as ibias was before the references gained their source
+resistance. The planted offset fault's reruns stall the same way, as p2 falls, in about one ss_cold
+sample in three at 1e-3; no clean sample stopped in eight. The cause is not found; the dc, power and
+loop decks run at 1e-4.
+
+**22. The loop bench had no operating point at ss_cold.** As failure 9: the search ended in NaN on every
+node. Fix: the loop deck starts from power-up with rst high for four cycles, as the settle and offset
+decks do.
+
+**23. The chopper divider's latch flipped in one solver step (ff_hot).** The integ1 configuration's run
+(signoff run signoff/integ1.toml, 07:08 to 07:23) read integ1_settling 35.6 % at ff_hot. The stretched
+run of the settle bench (phase 2 held for 10 T) showed the chopper swapping 1 ns before p2 fell and
+again at p2d: the static master-slave latch had landed in its other state in one 0.33 ns step
+(every latch node flipped between two time points, no input moved; hand run of the same deck, 07:31).
+A latch node of minimum devices swings about 2.6 fC, under ngspice's charge tolerance chgtol of 10 fC, so
+the truncation-error check never saw the jump. Fix: 20 fF MIM capacitors on the latch's four state
+nodes (26 fC swing). The same deck then read 0.0168 % (07:41).
+
+**24. Floating dummy capacitors made the AC benches' operating point singular.** With sc1 extracted,
+ota1_ac's .op stopped on "singular matrix: check node xsc1.net_11_4_112_6_m5", a dummy unit's shorted
+plates, fell back to a transient operating point and read 47.6 dB at tt (signoff sim ota1_ac, 07:44).
+The transient benches start from power-up and never showed it. Fix: the dummy ring is tied to vss by
+TopMetal1 straps; ota1_ac then read 67.27 dB (07:52).
+
+**25. OTA1's first layout (helper runs, 06:46 to 07:49).** Contacts of an l = 0.375 um gate were off the
+5 nm grid (centred at l/2; now rounded). P+ regions of the long source units were more than 20 um from an
+ntap (LU.a; an ntap every two to four units). Full-length Metal3 tracks put the chopper clock ch beside
+g2 (22.8 fF against 1 fF for ch to g1); the tracks now end at their last riser, with the clocks between
+the supply tracks (0.3 fF). With the input chopper's switches side by side each gate riser sat beside the
+next switch's clock riser, which gave 1.00 mV of extracted offset at ss_cold against 0.34 mV on the
+schematic; a vss tap between the switches brought it to 0.43 mV. Mirroring the track order still left
+the fold nodes at 81.6 and 92.9 fF; both nets of each pair on adjacent tracks between quiet ones gave 85
+and 86 fF.
+
 ## Changes to the plan
 
 - **Adder timing.** The plan drives the adder's bottom plates by p1d. When p1d falls the network floats,
   top and bottom, just as the comparator evaluates, and the switches' charge kicked y by 12 mV
   differential for a 15 mV signal (38 mV common mode). The bottom plates are now driven by p2db: they
   stay on u, x1, x2 through phase 1, the decision and the gap, and go to vcm with p2d.
-- **Reset.** As failure 5: outputs tied to vcm, CMFB control node preset to vbn; the OTAs gain an rst port.
+- **Reset.** As failure 5: outputs tied to vcm, CMFB control node preset to vbn (now inside sccmfb, which
+  takes rst).
 - **Bias.** vbn is the CMFB reference level of both OTAs; OTA1 does not use vbnc (its boosters set the
   fold nodes). vcmi comes out at 0.33 V (tt), 0.39 V (ss_cold), 0.35 V (ss_hot), 0.27 V (ff_hot).
 - **Comparator clock.** cmpclk = NOR(ck, p1d delayed, p2d): it evaluates from 1.3 to 2.2 ns after p1d
@@ -185,6 +281,49 @@ deck still stalls at reltol 1e-3 (Simulation time): a second cause, not found ye
   against the plan's 100 uW target; the power row is checked by the power bench.
 - **OTA1's load.** A 0.3 pF differential capacitor between OTA1's outputs sets the sampled noise
   (failure 13); the UGF falls to 33.5 to 45 MHz, above the plan's 30 MHz target.
+
+- **Chopper.** OTA1 is chopper-stabilised at fs/2 (design review F1): NMOS input switches (w=4u l=0.3u)
+  and transmission-gate output switches (8u/16u, 1.7 kOhm at 0.6 V at ss_cold); the divide-by-two swaps
+  at p2d falling and is held by rst with ch high (review C1); the load capacitor and the CMFB's sense
+  capacitors sit across x1, outside the output switches (review C2). The in-band flicker that reaches the
+  input falls from 34.7 to 35.6 uV unchopped to 1.9 to 2.5 uV (noise bench, flicker_uv). The noise bench
+  folds the virtual grounds' excess density at k fs/2 (k = 1, 3, 5, 7) into the band with unit weight,
+  since the charge is sampled once a cycle and multiplied by (-1)^n; the continuous-time weighting
+  (2/(k pi))^2 is printed beside it as flicker_cw_uv (1.0 to 1.2 uV).
+- **CMFB as its own cell.** The switched-capacitor CMFB is cells/sccmfb.sp, placed by integ1 and integ2
+  on x1 and x2; the OTAs take its output on a port cmg, so the common-mode benches break the loop in the
+  bench and no 0 V source stays in a product cell.
+- **OTA2.** A 10 uA tail under 15 uA sinks (failure 15) and uncascoded L = 6u PMOS loads from a local
+  reference (failure 16); it draws 34.5 uA at tt (41.4 uW against the plan's 40 uW).
+- **Bench sources.** The references and vcm come through 50 Ohm, rst through 1 kOhm with a 1 ns edge, ck
+  through 50 Ohm with 0.5 ns edges and each input through 100 Ohm (benches/supplies.sp and
+  benches/modulator.sp); the fixtures take rstb and the DAC data's complement from the product's
+  inverter (cells/inv.sp).
+- **Comparator bench.** benches/comp.sp drives the real adder from the real clock generator (inputs
+  through 100 Ohm, x1 and x2 through 2 kOhm with 0.5 pF); the worst 1 mV decision moved from 0.88 to
+  0.96 ns and the worst margin from 0.94 to 0.86 ns (ss_cold).
+- **Loop bench.** benches/loop.sp runs the whole modulator for 48 cycles under an input ramp from -0.5 to
+  +0.5 of full scale; benches/loop_post.py fits k1 (with a term at fs/2 and a constant), k2 and the
+  adder's ratios w1/wu and w2/wu, refuses a fit whose condition number exceeds 10, and checks each
+  decision outside a 1 mV dead band (the comparator bench decides 1 mV right at every corner).
+- **dc window.** The dc deck averages cycles 11 to 210 (a 10-cycle start-up window), and dc_post.py judges
+  y at the comparator clock's edge.
+
+## Layout
+
+sc1 (layout/sc1.py) is drawn: 40 Cs1/Ci1 units of 250 fF in a common-centroid array (each of the four
+kinds point-symmetric about the centre) inside a ring of 30 dummies tied to vss, routed on Metal4 lanes
+between the rows with TopMetal1 and Metal5 stubs, and a row of its 22 switches under Metal3 tracks. It is
+181 um square (32,772 um^2), clean in the kit's DRC deck and matched in LVS (signoff run
+signoff/integ1.toml), and every row that uses sc1 runs on its extracted netlist. Extraction moved OTA1's
+UGF from 30.8 to 24.7 MHz at ss_hot (limit 20) and the noise bench's measured Cs1 path from 1.1 to
+1.47 pF. OTA1 (layout/ota1.py) is drawn as a first cut, 231 x 71 um: the input pair as eight two-finger
+units ABABBABA with a dummy at each end in its own well, the chopper switches under it with vss taps
+between them, sinks, sources and cascodes in ABBA units. It is DRC clean and matched in LVS by hand
+(07:40); on its extracted netlist ota1_ac read 61.97 to 67.28 dB, 29.6 to 38.7 MHz and 78.9 deg or more
+(hand runs, 07:29 to 07:33, sc1 on the schematic). It is not yet in the sign-off configurations, since its
+176 transistor instances (one a finger) would slow each whole-modulator run by about 40 %. integ1 is not
+drawn.
 
 ## Simulation time (design review R7)
 
