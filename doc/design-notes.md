@@ -325,36 +325,57 @@ between them, sinks, sources and cascodes in ABBA units. It is DRC clean and mat
 176 transistor instances (one a finger) would slow each whole-modulator run by about 40 %. integ1 is not
 drawn.
 
-## Simulation time (design review R7)
+## Simulation time (design review R7, F6, C4)
 
-- One 230-cycle dc run at tt, reltol 1e-4, on the final OTA1: about 40 min of wall time, the three inputs
-  beside five other runs (signoff sim dc --at din=-0.5,0,0.5, 23:01 to 23:41). In the clean-clone CI run
-  C3 (README; eight runs at once) all three hit the bench's 40 min time-out, so the time-out is now 80 min.
-  In C4 they took 33 to 34 min (00:54 to 01:28).
-- reltol 1e-3 halves the time, but after failure 14's fix two of the three dc runs at 1e-3 still stalled
-  ("trouble with node ibias", at 3.72 us and 66.2 us: 9 and 16 ns after ck falls, at the comparator's
-  decision and the start of phase 2; signoff sim dc on a working copy, 00:39 to 00:53). Their cause is not
-  known; the dc and power decks keep 1e-4. Earlier figures at 1e-3 (first cut): 22 to 35 min a run.
-- The whole CI run: C3 62 min (its dc runs cut at 40 min), C4 51 min. The plan's 20 min per dc run is
-  missed by about two times; the twelve agreement runs will not fit beside the dc runs until the deck is
-  faster (the cause of the 1e-3 stalls, or a shorter start-up window), which the model's issue needs first.
+The benchmark is `make speed`: 30 cycles of the dc deck's circuit at tt, several copies at once, printing
+seconds a cycle, accepted and rejected time points and Newton iterations from ngspice's rusage.
+
+| run | circuit, tolerance | load | s a cycle | points a cycle (accepted / rejected) | iterations a point |
+|---|---|---|---|---|---|
+| make speed RUNS=2, 05:05 to 05:10 | first cut, 1e-4 | two copies beside three helpers' runs | 9.0 to 9.8 | 590 / 240 | 3.8 |
+| hand copy, 60 cycles, 05:10 to 05:14 | first cut, 1e-3 | about 13 processes on 8 cores | 4.35 | 229 / 90 | 4.7 |
+| hand copies, 20 to 60 cycles, 06:04 to 06:50 | chopped circuit, 1e-3 | load 4 to 6 | 8.5 to 9.05 | 243 / 94 | 7.4 |
+| signoff sim dc, three inputs at once, 07:02 to 07:59 | chopped circuit, 1e-4, 210 cycles | about 8 to 13 processes | 16 (56.8 min a run) | | |
+
+The chopped circuit has 344 transistors against 281 (the clock generator alone 136) and needs about
+twice the Newton iterations a point. Where the time goes at 1e-3, per cycle: the four clock edges and
+their switch events take about 180 of the 243 accepted points (6 to 10 ns after ck rises: p2, p2d, the
+DAC and the chopper swap, 45 points; 200 to 212 ns: the decision, p2, p2d and the DAC, 73 points); the
+rest of the cycle runs at the 10 ns step limit. A 40 ns step limit saved 4 to 9 %, MIM capacitors in
+place of the clock generator's MOS capacitors nothing measurable. The bar of 10 min for a 210-cycle run
+with eight at once needs about 2.9 s a cycle; it is not met. At 1e-3 the runs stall at the DAC edges
+(failure 21) and misjudge decisions under 1.5 mV (failure 20), so the dc, power and loop decks stay at
+1e-4 and a dc run takes about 57 min among parallel runs. The twelve agreement runs of the model's issue
+will not fit in CI until the stall's cause is found; the CI time of this state is in the README.
+
+## Corners at their crossings
+
+`make crossings` (perf/crossings.toml, sc1 extracted) ran each block's shortest bench once at nine
+crossings beyond the sign-off corners: ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss at 1.32 V and
+85 C, ff at 1.32 V and -40 C, sf and fs at 1.2 V and 27 C, ff with wcs passives at 1.32 V and 85 C, ss with
+bcs passives at 1.08 V and -40 C and at 85 C (08:00 to 08:25; switch at 06:36).
+
+| bench | worst figure over the crossings | where | sign-off rows |
+|---|---|---|---|
+| ota1_ac | gain 58.9 dB, UGF 26.3 MHz, PM 84.0 deg | ff 1.08 V 85 C (gain, PM), ss 1.32 V 85 C (UGF) | met |
+| ota1_ac swing | 118.5 mV per side (123.6 at ss bcs 1.08 V 85 C, 189.6 at ss 1.08 V -40 C) | ff 1.08 V 85 C | ota1_swing missed, as at ss_hot |
+| ota1_cm | 92.8 deg | ff wcs 1.32 V 85 C | met |
+| ota2 | swing 219.9 mV, gain 45.7 dB, PM 86.5 deg | ff 1.08 V 85 C (swing, gain), ff 1.32 V -40 C (PM) | met |
+| ota2_cm | 91.3 deg | ff 1.32 V -40 C | met |
+| comp | decision 0.96 ns, margin 0.78 ns (gap 4.24 ns), no error | ss 1.08 V -40 C; ff 1.32 V -40 C | met |
+| switch | 2.36 kOhm | ss 1.08 V -40 C | met |
+
+Only the OTA1 swing misses, and it misses at the sign-off corners too (pending). The settle bench was not
+run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smallest clock gap, 4.24 ns.
 
 ## Open
 
-- OTA1's swing at ss_hot is 127 mV per side to half gain (target 250 mV, no limit), OTA2's 175 mV (row 200 mV): the
-  PMOS sources' drains sit 0.22 V below vdd at ss and the fold nodes 0.30 to 0.36 V above ground.
-- OTA2 swing, attempt 1 (ota2 deck at ss_hot by hand, eight variants, 22:12 to 22:20). Base: 174.8 mV
-  per side to half gain, a0 53.7 dB, fold node 0.306 V, PMOS source drains 0.858 V; the gain stays above
-  the plan's 40 dB out to 219 mV per side (swing40_mv). Matching the PMOS cascodes' finger density to
-  their replica (w=10u ng=2) lifts the PMOS drains by 32 mV but the swing by only 3 mV: the low side
-  limits. Lowering the fold node (vbnc's triode device w=0.6u -> 0.8u, 1u) trades the swing for the centre
-  gain: 196.4 mV at a0 48.4 dB, and 212.4 mV at a0 44.3 dB, where the 40 dB swing falls to 196 mV. The
-  last passes the row only because its half-gain point moved down with its gain; it is a weaker OTA
-  (less gain at the centre and at 200 mV per side), so it was not taken. Wider NMOS cascodes with their replica
-  (w=10u, 20u) raised the fold node and lost swing (168 to 180 mV). Not met; the fold sinks' saturation
-  (self-cascode at 15 uA) sets the low side, and the next attempt is the sinks' size and current.
-- OTA2's sinks carry 15 uA against its 20 uA tail, the ratio that overloaded OTA1's fold nodes (failure
-  14). Its input steps are smaller (k2 = 0.25 of x1) and no stall was traced to it, but it was not
-  checked; its next swing attempt should take the same rule.
-- The OTAs carry a 0 V source (Vbrk) at the CMFB loop's break point for the ota1_cm bench; it moves into
-  the bench before the cell is drawn.
+- OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
+  noise cost.
+- The stalls at reltol 1e-3 (failure 21) and the speed bar (Simulation time).
+- OTA1's extracted netlist in the sign-off configurations: the fingers as separate instances would make
+  every whole-modulator run about 40 % slower; drawn with shared diffusion they would not.
+- integ1 is not drawn; its row integ1_settling runs on the schematic (ota1) and extracted sc1.
+- The planted offset fault's reruns stalled in about one ss_cold sample in three in a helper's runs at
+  ten times the width; at five times, with sc1 extracted, four of four ran through and read 10.6 to
+  12.0 mV (signoff sim offset on a patched copy, 07:57 to 08:04).
