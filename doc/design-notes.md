@@ -168,8 +168,10 @@ each such step. Fix: a 10 uA tail under 15 uA sinks, so each sink carries about 
 and the folding branches (9 to 11 uA) keep 4 to 5 uA in the cascode when the pair switches fully. The
 same deck (05:10) shows the fold nodes at 0.268 to 0.271 V, moving 19 mV at most across a p2d step.
 
-**16. OTA2 short of swing (design review R5): attempts 2 to 4.** Scratch swing deck, the ota2 bench's
-forced-output copy, 05:03 to 05:08. Attempt 2 (the new currents only, sources at vbp under cascodes at
+**16. OTA2 short of swing (design review R5): attempts 1 to 4.** Attempt 1, on the first cut (ota2 deck
+at ss_hot by hand, 2026-12-20, 22:12 to 22:20): 174.8 mV per side; lowering the fold node reached 196 and
+212 mV only by losing centre gain (48.4 and 44.3 dB), so it was not taken. Attempts 2 to 4 ran on a
+scratch swing deck, the ota2 bench's forced-output copy, 05:03 to 05:08. Attempt 2 (the new currents only, sources at vbp under cascodes at
 vbpc): 258, 228, 157 and 208 mV per side at tt, ss_cold, ss_hot and ff_hot. At ss_hot a source at vbp's
 density needs 0.24 V and has 0.22 V, so it sits in triode at balance; with ideal loads the NMOS side
 alone reaches 213 mV, with an ideal NMOS side the PMOS stack alone 99 mV. Wider cascodes, a source
