@@ -1,7 +1,7 @@
 # filterforward: the main job, the tests and the benchmarks.
 #   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean
-#   make test    the measurement scripts' tests, then every sign-off configuration; fails unless each
-#                verdict is SIGNOFF PASS or SIGNOFF OPEN
+#   make test    the measurement scripts' tests, the layouts, then every sign-off configuration (side by
+#                side); fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 #   make layout  the drawn cells' GDS in build/gds
 #   make bench B=settle C=ss_cold   one bench at one corner while designing
 #   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
@@ -24,9 +24,13 @@ unit:
 
 signoff:
 	@mkdir -p build
+	@for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c $(SIGNOFF_ARGS) > build/signoff-$$n.log 2>&1 & \
+	done; wait
 	@status=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  signoff run $$c 2>&1 | tee build/signoff-$$n.log; \
+	  cat build/signoff-$$n.log; \
 	  last=$$(tail -n 1 build/signoff-$$n.log); \
 	  case "$$last" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make test: $$n: $$last";; \
