@@ -26,41 +26,44 @@ Review of the architecture
      - rst ties the OTA inputs to vcmi and the outputs to vcm and presets the CMFB control node; Ci keeps
        vcm - vcmi.
      - Rows offset_start_cm and settle_start_cm (input common mode against vcmi when each window opens,
-       every corner), offset_mismatch and settling_mismatch. TBD
+       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch 0.71 mV in the first 3 of 30 samples (C5 unfinished); settling_mismatch 0.0153 % worst of 30.
    * - R2
      - A .noise reading over 10 kHz misses the sampled noise it must estimate.
      - serious
      - Each phase's static network integrated far past its bandwidth, summed, divided by OSR; the bench
        refuses an estimate below 4kT/(Cs1 OSR).
      - Row noise (benches/noise.sp prints its floor and parts). The model's noise-only run waits for the
-       model. TBD
+       model. Result: noise 16.8 uV worst (ff_hot, run S2).
    * - R3
      - The offset budget counted one device, not the amplifier: about 3.7 mV sigma.
      - serious
      - Per-device budget with the pair and gm-weighted loads; pair, sinks and sources sized for sigma
        under 2 mV.
-     - Row offset_mismatch (30 samples, ss_cold). TBD
+     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch 0.71 mV in the first 3 of 30 samples (C5 unfinished).
    * - R4
      - The offset bench had no zero-DAC state, so 8 mV read as 0.2 to 0.4 mV.
      - serious
      - D forced 1,0,1,0 over 16 cycles; k1 measured in the same run.
-     - Row offset_mismatch and the planted offset fault. TBD
+     - Row offset_mismatch and the planted offset fault (a width typo on one Cs1 top-plate switch, outside the
+       chopper). Result: the fault read 10.6 to 12.0 mV in four ss_cold runs of a patched copy (07:57 to 08:04); the faults check of C5 had not run when this was written.
    * - R5
      - The second integrator clipped before -2 dBFS at 1.08 V with k2 = 0.5.
      - serious
      - k2 = 0.25 and an adder of 1 : 8 : 16; OTA2 swing target 0.2 V per side.
-     - Row ota2_swing (every corner); no_overload waits for the model. TBD
+     - Row ota2_swing (every corner); no_overload waits for the model. Result: ota2_swing 222.4 mV (ss_hot).
    * - R6
      - The comparator's deadline was p2, not p2d; a 1 mV decision in the gap was doubtful.
      - serious
      - Decision budget half the gap for 1 mV; StrongARM pair L = 0.5 um.
      - Rows comp_deadline, comp_decision, comp_errors (every corner), dc_decisions and loop_decisions on
-       the whole modulator. TBD
+       the whole modulator. Result: margin 0.86 ns (ss_cold); decision 0.96 ns; no comparator error (helper runs); dc_decisions 0 of 572 (run S1, tt);
+       loop_decisions 0 at every corner (helper runs, unchopped OTA1; tt on the merged circuit).
    * - R7
      - The CI budget left out the agreement runs.
      - serious
      - Counted; the speed benchmark (make speed) and the CI time are recorded in the design notes.
-     - Design notes, Simulation time. TBD
+     - Design notes, Simulation time: a 210-cycle dc run takes about 57 min among parallel runs at reltol
+       1e-4; the CI run C5 took more than 90 min. The agreement runs are not built (the model's issue).
    * - R8
      - The data-valid flag has two input samples of slack.
      - serious
@@ -83,12 +86,13 @@ Second review of the plan
      - The input common mode moves OTA1's input common mode one for one.
      - serious
      - The allowed input common mode is stated (vcm +- 50 mV, balanced drive).
-     - Row settling_input_cm at both edges, ss_cold. TBD
+     - Row settling_input_cm at both edges, ss_cold. Result: 0.0043 % (helper run, ss_cold, vcm + 50 mV).
    * - 2
      - The CMFB loop was checked in one phase only.
      - serious
      - The CM bench breaks the loop in each phase with its own network.
-     - Rows ota1_cmfb_pm and ota2_cmfb_pm (smaller margin of both phases). TBD
+     - Rows ota1_cmfb_pm and ota2_cmfb_pm (smaller margin of both phases). Result: ota1_cmfb_pm 93.2 deg (ff_hot);
+       ota2_cmfb_pm 91.9 deg (tt).
 
 Review of the first cut and of the changed plan
 -----------------------------------------------
@@ -108,52 +112,79 @@ Review of the first cut and of the changed plan
      - serious
      - OTA1 chopper-stabilised at fs/2; the noise bench prints the flicker that reaches the input and
        the total.
-     - Project row noise_total (23 uV at 85 C, every corner). TBD
+     - Project row noise_total (23 uV at 85 C, every corner). Result: noise_total 16.9 uV (ff_hot, run S2). Fixed: the
+       flicker that reaches the input falls from about 35 uV to 1.9 to 2.5 uV.
    * - F2
      - OTA2's sinks carried less than its tail, so its fold node overloaded at each p2d step.
      - serious
      - Each OTA2 sink carries more than the whole tail.
-     - Rows ota2_pm, ota2_cmfb_pm, ota2_swing; the dc deck at reltol 1e-3. TBD
+     - Rows ota2_pm, ota2_cmfb_pm, ota2_swing. Result: ota2_pm 86.7 deg (ff_hot) and ota2_swing 222.4 mV (ss_hot), run C5. Fixed: the fold nodes
+       move 19 mV at a p2d step (152 mV before). The dc deck still stalls at reltol 1e-3 from another
+       cause (design notes, failure 21).
    * - F3
      - Nothing checked the loop filter on transistors: with the adder's C2 switches open the DC means
        still passed.
      - serious
      - A loop bench fits k1, k2 and the adder's ratios from the whole modulator's states.
      - Project rows loop_k1, loop_k2, loop_w1, loop_w2, loop_decisions (every corner); the planted
-       fault with C2's bottom-plate switch on x1. TBD
+       fault with C2's bottom-plate switch on x1. Result: loop_k1 0.18 %; loop_k2 0.66 %; loop_w1 and loop_w2 under 0.001 % (tt, merged circuit);
+       loop_decisions 0 at every corner (helper runs, unchopped OTA1; tt on the merged circuit); the adder fault read loop_w2 100 % at every corner (helper runs).
    * - F4
      - The benches drove the circuit from ideal sources, and the decision path was judged at tt only.
      - serious
      - Stated source impedances with real edges on every bench, the product's inverters, the decision
        check on the whole modulator at every corner.
-     - Every deck; row loop_decisions. TBD
+     - Every deck (benches/supplies.sp, benches/modulator.sp; the comparator bench on the real adder);
+       row loop_decisions at every corner. Fixed.
    * - F5
      - OTA1 ran past half gain in ordinary operation at ss_hot (127 mV per side).
      - serious
      - OTA1 swing at least 0.2 V per side at every corner.
-     - Project row ota1_swing. TBD
+     - Project row ota1_swing. Result: ota1_swing 123.6 mV (ss_hot), run C5. Still open after three recorded attempts
+       (design notes, failure 18); listed in signoff/pending.
    * - F6
      - A 230-cycle run took 24 to 40 min; the agreement runs would not fit.
      - serious
      - Stalls removed at their cause, reltol 1e-3, a shorter start-up window; make speed records it.
-     - Design notes, Simulation time. TBD
+     - Design notes, Simulation time. Still open: the runs stall at reltol 1e-3 and a dc run takes about
+       57 min; listed in signoff/pending (speed-bar).
    * - C1
      - A divide-by-two of ck swaps the chopper inside a phase.
      - serious
      - The divider is clocked by p2 falling and held by rst with ch high.
-     - Loop rows and settling at every corner. TBD
+     - Loop rows and settling at every corner. Result: settling 0.095 % (ff_hot, integration phase, run C5; thin margin). Fixed (failure 17: the first
+       divider toggled twice; failure 23: its latch needed state capacitors for the solver).
    * - C2
      - A load capacitor inside the output chopper is reversed at each swap.
      - serious
      - Load and CMFB sense capacitors across x1, outside the switches; output TGs at most 2 kOhm.
-     - Row ota1_pm in both chopper states. TBD
+     - Row ota1_pm in both chopper states. Result: ota1_pm 84.0 deg (ff_hot); ota1_ugf 24.7 MHz (ss_hot); ota1_gain 62.0 dB (ff_hot), run C5. Fixed.
    * - C3
      - A constant-input loop bench cannot fit the adder's weights.
      - serious
      - Ramp or two levels, ratios w1/wu and w2/wu, a bound on the condition number, a dead band.
-     - The loop bench. TBD
+     - The loop bench: ramp from -0.5 to +0.5 of full scale, condition numbers 1.0 to 2.1 against 10.
+       Fixed.
    * - C4
      - 8 minutes a run did not follow from the profile.
      - serious
      - The bar is 10 min a run with eight at once, measured by make speed.
-     - Design notes, Simulation time. TBD
+     - Design notes, Simulation time. Still open (speed-bar in signoff/pending).
+
+Runs
+----
+
+All on 2026-12-21 on this project's 8-core machine.
+
+C5
+  ``bash .ci/run`` on a clean clone of commit e384371 with an empty HOME, started 08:06. It had not
+  finished when these documents were written (its dc runs take about an hour among the other runs);
+  the figures marked C5 are read from its run logs.
+S1
+  ``signoff sim`` of the dc bench at tt, three inputs at once, 07:02 to 07:59, on the chopped circuit
+  before sc1 was extracted.
+S2
+  ``signoff sim`` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
+  08:00, on the circuit of C5.
+Helper runs
+  The helpers' runs on the same cells before the merge, named with their times in the design notes.
