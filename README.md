@@ -5,10 +5,14 @@ fully differential switched-capacitor delta-sigma modulator with an input-feedfo
 passive capacitive adder, on sg13_lv transistors and cap_cmim capacitors, 1.08 to 1.32 V, -40 to 85 C,
 clocked at 2.56 MHz (OSR 128, 10 kHz band). Its bitstream feeds a sinc3 decimator to 20 kS/s words (not
 built yet). In the input-feedforward loop the comparator sees the input and both integrators through the
-adder, so the integrators carry only shaped quantisation noise and stay small at a 1.2 V supply.
+adder, so the integrators carry only shaped quantisation noise and stay small at a 1.2 V supply. The
+first integrator's OTA is chopper-stabilised at fs/2, which moves its offset and 1/f noise to where the
+sinc3 has a zero.
 
-This is the first cut of the whole modulator at transistor level, run at every corner and mismatch sample
-its rows name, on the schematic. The model, the decimator and the layout of the first integrator come
+The whole modulator runs at transistor level at every corner and mismatch sample its rows name. The
+first integrator's switch and capacitor array (sc1) is drawn, and every row that uses it runs on its
+extracted netlist; OTA1 is drawn as a first cut and checked by hand, and the rest is simulated as
+schematics with estimated wire loads. The real-number model, the decimator and the drawn integ1 come
 next; what is unmet or not built yet is listed in `signoff/pending` and in the table below.
 
 ## Block diagram
@@ -18,11 +22,13 @@ next; what is unmet or not built yet is listed in `signoff/pending` and in the t
   inp, inn ------+                                                            |
                  +--> [ integ1 ] --x1--+---------------------------------> C1 -+--> y --> [ strongarm ] --> [ srlatch ] --> bs
                         ^  sc1+ota1    +--> [ integ2 ] --x2--------------> C2 -+      adder    ^ cmpclk          |
-                        |  k1 = 0.25         sc2+ota2, k2 = 0.25                              |                 | D
+                        |  +sccmfb      sc2+ota2+sccmfb                                       |                 | D
+                        |  k1 = 0.25    k2 = 0.25                                             |                 |
                         +---------------- [ dacdrv ] <-------------------------------------------------------------+
                           DAC: Cs1 bottom plates to vrefp/vrefn by D
 
-  ck --> [ clkgen ] --> p1, p1d, p2, p2d (and complements), cmpclk        ibias --> [ bias ] --> vbp, vbpc, vbn, vbnc, vcmi
+  ck, rst --> [ clkgen ] --> p1, p1d, p2, p2d (and complements), cmpclk, chopper phases ch, chx
+  ibias --> [ bias ] --> vbp, vbpc, vbn, vbnc, vcmi
 ```
 
 Loop: x1[n+1] = x1[n] + k1 (u[n] - v[n]); x2[n+1] = x2[n] + k2 x1[n]; y[n] = u + 8 x1 + 16 x2;
@@ -30,87 +36,107 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 
 ## Results
 
-Schematic figures (no block is drawn yet; estimated wiring capacitors on OTA outputs, virtual grounds and
-folding nodes), worst over the corners and samples each row names. Runs, on 2026-12-20 and 21 on this
-project's 8-core machine:
-- C4: `bash .ci/run` on a clean clone of commit 049c109, 00:54 to 01:45 on 2026-12-21 (51 min): SIGNOFF
-  OPEN, exit 0; every row below comes from it. The submitted state differs from 049c109 in documents and
-  comments only.
-- C3: the same on the state before the dc bench's time-out was raised (23:44 to 00:46, 62 min): every row
-  as in C4 except the two dc rows, whose three runs hit the bench's 40 min time-out at reltol 1e-4; the
-  planted fault passed (design notes, Simulation time).
+Worst figures over the corners and samples each row names. Views: "schematic" means the cells' schematics
+with estimated wire loads and sc1 on its extracted layout; "extracted" means OTA1 on its extracted layout
+too. Runs, on 2026-12-21 on this project's 8-core machine:
+- C5: `bash .ci/run` on a clean clone of commit e384371 with an empty HOME, started 08:06; the figures
+  below marked C5 are read from its run logs. It had not finished when this README was written: its three
+  dc runs take about an hour among the others, and the run as a whole more than 90 min while other
+  simulations shared the machine, so its verdict is not stated here.
+- S1: `signoff sim` of the dc bench at tt, the three inputs at once, 07:02 to 07:59, on the chopped
+  circuit before sc1 was extracted and before the clock generator's latch capacitors (failure 23).
+- S2: `signoff sim` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
+  08:00, on the circuit of C5.
+- H: helpers' runs on the same circuit before the merge (sc1 on its schematic), named in the design notes.
+- X: OTA1 on its extracted layout, hand runs 07:29 to 07:33 (sc1 on its schematic).
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| dc_error | at most 1 % FS | 0.04 % (means -0.4996, 0, 0.4996 at din -0.5, 0, +0.5) | tt, din -0.5 and +0.5 | met (schematic) |
-| dc_decisions (project, R6) | at most 0 | 0 wrong decisions of 538 judged | tt, all three inputs | met (schematic) |
-| power | at most 350 uW | 242.9 uW | tt | met (schematic) |
-| ota1_gain | at least 55 dB | 62.1 dB | ff_hot | met (schematic) |
-| ota1_ugf | at least 20 MHz | 33.5 MHz | ss_hot | met (schematic) |
-| ota1_pm | at least 60 deg | 82.7 deg | ff_hot | met (schematic) |
-| ota1_cmfb_pm (both phases, the smaller) | at least 45 deg | 94.2 deg | ff_hot | met (schematic) |
-| settling | at most 0.1 % | 0.022 % | ff_hot | met (schematic) |
-| settling_mismatch | at most 0.1 % | 0.013 % | ss_cold, sample 4 of 30 | met (schematic) |
-| offset_mismatch | at most 8 mV | 2.13 mV | ss_cold, sample 7 of 30 | met (schematic) |
-| noise (85 C) | at most 25 uV | 21.1 uV | ff_hot (17.5 to 21.1 over the corners) | met (schematic) |
-| model_agreement | at most 0.5 % FS | - | - | not built (pending) |
-| sndr | at least 78 dB | - | - | not built (pending) |
-| decimator | at most 0 | - | - | not built (pending) |
-| sndr_typical (stretch) | at least 84 dB | - | - | not built (pending) |
-| no_overload (stretch) | at least -2 dBFS | - | - | not built (pending) |
-| settling_input_cm (project) | at most 0.1 % | 0.0035 % | ss_cold, vcm + 50 mV | met (schematic) |
-| settle_start_cm (project, R1) | at most 10 mV | 6.8 mV | ff_hot | met (schematic) |
-| offset_start_cm (project, R1) | at most 10 mV | 6.8 mV | ff_hot | met (schematic) |
-| ota2_swing (project, R5) | at least 200 mV | 174.8 mV per side | ss_hot | **missed** (pending; attempt 1 of 3 in the design notes) |
-| comp_deadline (project, R6) | at least 0 ns | 0.94 ns | ss_cold | met (schematic) |
-| comp_decision (project) | at most 3 ns | 0.88 ns | ss_cold | met (schematic) |
-| comp_errors (project) | at most 0 | 0 | all corners | met (schematic) |
-| switch_ron (project) | at most 5 kOhm | 2.36 kOhm | ss_cold | met (schematic) |
+| row | limit | worst | where | run, view | status |
+|---|---|---|---|---|---|
+| dc_error | at most 1 % of full scale | 0.06 % (means -0.5006, 0, +0.5006) | tt, din -0.5 and +0.5 | S1, schematic | met |
+| dc_decisions (project, R6) | at most 0 | 0 wrong of 572 judged | tt, all three inputs | S1, schematic | met |
+| power | at most 350 uW | 245.2 uW | tt | merged circuit before sc1 was drawn, 05:47 to 06:00, schematic | met |
+| ota1_gain | at least 55 dB | 61.97 dB | ff_hot | C5, schematic; X 61.97 dB extracted | met |
+| ota1_ugf | at least 20 MHz | 24.68 MHz | ss_hot | C5, schematic; X 29.6 MHz extracted (sc1 on its schematic) | met |
+| ota1_pm | at least 60 deg | 83.95 deg | ff_hot | C5, schematic; X 78.9 deg extracted | met |
+| ota1_cmfb_pm (both phases and chopper states) | at least 45 deg | 93.19 deg | ff_hot | C5, schematic | met |
+| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | C5, schematic | met |
+| ota2_cmfb_pm (both phases) | at least 45 deg | 91.91 deg | tt | C5, schematic | met |
+| settling | at most 0.1 % | 0.095 % (integration phase; 0.011 % at the sampling phase's end) | ff_hot | C5, schematic | met, thin margin |
+| settling_mismatch | at most 0.1 % | 0.0153 % | ss_cold, sample 26 of 30 | C5, schematic | met |
+| offset_mismatch | at most 8 mV | 0.71 mV in the first 3 samples of 30 (H: 0.29 to 0.38 mV in 4) | ss_cold | C5 (unfinished), schematic | met so far |
+| noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | S2, schematic | met |
+| noise_total (project, F1) | at most 23 uV | 16.91 uV | ff_hot | S2, schematic | met |
+| settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
+| offset_start_cm (project, R1) | at most 10 mV | 5.32 mV in the first samples | ss_cold | C5 (unfinished); H 3.1 mV | met so far |
+| settling_input_cm (project) | at most 0.1 % | 0.0043 % | ss_cold, vcm + 50 mV | H, schematic | met |
+| ota1_swing (project, F5) | at least 200 mV per side | 123.6 mV | ss_hot | C5, schematic | **missed** (pending after three recorded attempts) |
+| ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C5, schematic | met |
+| loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.66 % (k2); k1 0.18 %, w1 and w2 under 0.001 % | tt | merged circuit, 05:47 to 06:00; H 0.16 to 0.47 % at all four corners on the unchopped OTA1 | met |
+| loop_decisions (project, F4) | at most 0 | 0 | all four corners | H (unchopped OTA1); tt on the merged circuit | met |
+| comp_deadline (project, R6) | at least 0 ns | 0.86 ns | ss_cold | H and make crossings (ss, 1.08 V, -40 C), schematic | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | H, schematic | met |
+| comp_errors (project) | at most 0 | 0 | all corners | H; tt and ff_hot on the final circuit (07:39) | met |
+| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | S2, extracted sc1 | met |
+| integ1_settling (integ1) | at most 0.1 % | - | - | integ1 not drawn | pending |
+| model_agreement, dc_error_corners, sndr | | - | - | not built (the model's issue) | pending |
+| decimator, decimator_reset, decimator_setup_slack, decimator_hold_slack, decimator_violations | | - | - | not built (the decimator's issue) | pending |
+| sndr_typical, no_overload (stretch) | | - | - | not built | pending |
 
-Other figures of C4: OTA1 gain 62.1 to 67.3 dB, UGF 33.5 to 45.3 MHz, PM 82.7 deg or more over the
-corners; comparator decision for 1 mV 0.35 to 0.88 ns against a non-overlap gap of 5.7 to 9.1 ns, the
-comparator evaluating 1.3 to 2.2 ns after p1d (half the gap less the margin and the decision); input-
-referred noise at 85 C: kT/C of sampling about 9.3 to 9.6 uV, floor 11.3 to 11.8 uV, the whole 17.5 to
-21.1 uV. The planted fault of design review R4 (10 mV in series with OTA1's input) read 8.1 to 12.2 mV in
-all 30 ss_cold samples of the offset bench and failed offset_mismatch (faults check passed). The whole CI
-run took 51 min on this machine (C4), each 230-cycle dc run 33 to 34 min of it.
+Other figures: the chopped flicker that reaches the input is 1.9 to 2.5 uV (34.7 to 35.6 uV unchopped,
+S2 and H); OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a clock gap
+of 5.7 to 9.1 ns (4.2 ns at ff, 1.32 V, -40 C, outside CI). The planted faults: the offset fault (a width
+typo on one Cs1 top-plate switch, in the schematic and the layout script) read 10.6 to 12.0 mV at ss_cold
+(hand run on a patched copy, four runs, 07:57 to 08:04), the adder fault (C2's bottom plate on x1) read
+loop_w2 100 % at every corner (H), and the layout fault (a lane-table slip joining Cs1's top plates)
+failed LVS (signoff run signoff/integ1.toml, 08:46). The corners at their crossings are in the design
+notes; only ota1_swing misses there too.
 
 ## Signal interface
 
 | signal | direction | domain | description |
 |---|---|---|---|
-| inp, inn | in | analog, 0.2 to 1.0 V per side | differential input, full scale 0.8 V differential peak; drive balanced about vcm: the input common mode must lie within vcm +- 50 mV (the virtual grounds sit at vcmi + vcm - input common mode) |
-| vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V from the bench (0.8 V differential: full scale) |
-| vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level |
+| inp, inn | in | analog, 0.2 to 1.0 V per side | differential input, full scale 0.8 V differential peak; drive balanced about vcm: the input common mode must lie within vcm +- 50 mV (the virtual grounds sit at vcmi + vcm - input common mode); the benches drive each through 100 Ohm |
+| vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V (0.8 V differential: full scale); the benches drive each through 50 Ohm |
+| vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level; 50 Ohm in the benches |
 | ibias | in | analog, current | 10 uA sourced into the pin (from vdd), which is a diode-connected NMOS to vss |
-| ck | in | digital, vdd | 2.56 MHz clock, 50 % duty; high is phase 1 (sampling) |
-| rst | in | digital, vdd, level | high: OTA inputs to vcmi, OTA outputs to vcm, CMFB preset; release it during phase 1 |
-| bs | out | digital, vdd | bitstream D of the cycle: decided when p1d falls, valid at ck's rising edge |
+| ck | in | digital, vdd | 2.56 MHz clock, 50 % duty; high is phase 1 (sampling); the benches drive it through 50 Ohm with 0.5 ns edges |
+| rst | in | digital, vdd, level | high: OTA inputs to vcmi, OTA outputs to vcm, CMFB preset, chopper in its straight state; release it during phase 1; 1 kOhm and a 1 ns edge in the benches |
+| bs | out | digital, vdd | bitstream D of the cycle: decided after p1d falls, valid at ck's rising edge |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
 ## Commands
 
-The machine needs ngspice 45 with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT` (this project's machines
-have both), GNU make and patch (`.ci/run` installs them with apt if missing), and `signoff`.
+The machine needs ngspice 45 with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, KLayout, Python 3 with
+numpy, GNU make and patch (`.ci/run` installs make, patch and numpy with apt if missing; it stops with a
+message when `PDK_ROOT` is unset), and `signoff`.
 
 - Main job: `make sim` runs the whole modulator at typical for the three DC inputs (0 and +-0.5 of full
   scale) and prints each triangular-weighted mean of 200 bitstream cycles.
-- Tests: `make test` runs `signoff run signoff/filterforward.toml` and fails unless its last line is
-  SIGNOFF PASS or SIGNOFF OPEN. CI runs `bash .ci/run`, which calls it and prints `signoff/pending`.
+- Tests: `make test` runs the measurement scripts' tests (`python3 tests/run.py`), draws the layouts
+  (`make layout`) and runs `signoff run` on each configuration in `signoff/`; it fails unless every
+  verdict is SIGNOFF PASS or SIGNOFF OPEN. CI runs `bash .ci/run`, which calls it and prints
+  `signoff/pending`.
 
 `signoff` is a tool that this project needs: it runs every bench at every corner and mismatch sample the
-configuration names and judges each row against the specification's locked limits. Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+configuration names, checks the drawn cells' DRC and LVS and extracts them, and judges each row against the
+specification's locked limits. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
-While designing, `make bench B=settle C=ss_cold` prints one bench at one corner.
+While designing: `make bench B=settle C=ss_cold` prints one bench at one corner, `make speed` times 30
+cycles of the whole modulator (eight copies at once), `make crossings` runs each block's shortest bench at
+the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`.
 
 ## Layout of the repository
 
-- `cells/`: one block a file, hand-written SPICE subcircuits (leaves: bias, ota1, ota2, tg, swn, sc1, sc2,
-  adder, strongarm, srlatch, clkgen, dacdrv; levels above: integ1, integ2, filterforward).
-- `benches/`: plain ngspice decks, one per figure group (dc, power, ota1_ac, ota1_cm, settle, offset,
-  noise, ota2, comp, switch), their shared fixtures and the dc deck's post-check.
-- `signoff/`: the configuration, the locked limits (an equal copy of the specification's) and `pending`.
-- `tests/faults/`: the planted fault of design review R4.
-- `docs/design-notes.md`: design failures, causes and fixes, changes to the plan, simulation times.
-- `docs/review.md`: the review table.
+- `cells/`: one block a file, hand-written SPICE subcircuits (leaves: bias, ota1, ota2, sccmfb, tg, swn,
+  inv, sc1, sc2, adder, strongarm, srlatch, clkgen, dacdrv; levels above: integ1, integ2, filterforward).
+- `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
+  ota2_cm, settle, offset, noise, comp, switch, speed), their shared fixtures and the post-scripts of the
+  dc and loop decks.
+- `layout/`: klayout.db scripts of the drawn cells (sc1, ota1), their primitives and the PNG renderer.
+- `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
+  copies of the specification's) and `pending`.
+- `perf/`: the configurations of the speed and crossings benchmarks (not run by CI).
+- `tests/`: the measurement scripts' tests and `faults/`, the planted faults.
+- `doc/`: the design notes (failures, causes and fixes, changes to the plan, simulation time, crossings),
+  the design review table and the layout pictures.
