@@ -348,7 +348,12 @@ place of the clock generator's MOS capacitors nothing measurable. The bar of 10 
 with eight at once needs about 2.9 s a cycle; it is not met. At 1e-3 the runs stall at the DAC edges
 (failure 21) and misjudge decisions under 1.5 mV (failure 20), so the dc, power and loop decks stay at
 1e-4 and a dc run takes about 57 min among parallel runs. The twelve agreement runs of the model's issue
-will not fit in CI until the stall's cause is found; the CI time of this state is in the README.
+will not fit in CI until the stall's cause is found. In the clean-clone CI run C5 (started 08:06, eight
+runs at once) each dc run took about an hour, each offset sample 5.2 min (tmax 2 ns) and each settle
+sample about 4.5 min; the filterforward configuration alone needs about 800 core-minutes, 100 min on 8
+cores and over 6 h on 2, past the 120 min limit there. The 2-core projection is the next issue's first
+problem: the offset deck's 2 ns step limit (failure 21's stalls) doubles its cost, and the planted
+offset fault repeats its 30 samples.
 
 ## Corners at their crossings
 
