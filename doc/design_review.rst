@@ -26,7 +26,7 @@ Review of the architecture
      - rst ties the OTA inputs to vcmi and the outputs to vcm and presets the CMFB control node; Ci keeps
        vcm - vcmi.
      - Rows offset_start_cm and settle_start_cm (input common mode against vcmi when each window opens,
-       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch 0.71 mV in the first 3 of 30 samples (C5 unfinished); settling_mismatch 0.0153 % worst of 30.
+       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the others that ran read 0.54 to 0.71 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
    * - R2
      - A .noise reading over 10 kHz misses the sampled noise it must estimate.
      - serious
@@ -39,13 +39,13 @@ Review of the architecture
      - serious
      - Per-device budget with the pair and gm-weighted loads; pair, sinks and sources sized for sigma
        under 2 mV.
-     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch 0.71 mV in the first 3 of 30 samples (C5 unfinished).
+     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the others that ran read 0.54 to 0.71 mV; listed in signoff/pending.
    * - R4
      - The offset bench had no zero-DAC state, so 8 mV read as 0.2 to 0.4 mV.
      - serious
      - D forced 1,0,1,0 over 16 cycles; k1 measured in the same run.
      - Row offset_mismatch and the planted offset fault (a width typo on one Cs1 top-plate switch, outside the
-       chopper). Result: the fault read 10.6 to 12.0 mV in four ss_cold runs of a patched copy (07:57 to 08:04); the faults check of C5 had not run when this was written.
+       chopper). Result: the fault read 10.6 to 12.0 mV in four ss_cold runs of a patched copy (07:57 to 08:04); the faults check cannot judge it while offset_mismatch fails without the fault (pending).
    * - R5
      - The second integrator clipped before -2 dBFS at 1.08 V with k2 = 0.5.
      - serious

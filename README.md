@@ -63,7 +63,7 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | ota2_cmfb_pm (both phases) | at least 45 deg | 91.91 deg | tt | C5, schematic | met |
 | settling | at most 0.1 % | 0.095 % (integration phase; 0.011 % at the sampling phase's end) | ff_hot | C5, schematic | met, thin margin |
 | settling_mismatch | at most 0.1 % | 0.0153 % | ss_cold, sample 26 of 30 | C5, schematic | met |
-| offset_mismatch | at most 8 mV | 0.71 mV in the first 3 samples of 30 (H: 0.29 to 0.38 mV in 4) | ss_cold | C5 (unfinished), schematic | met so far |
+| offset_mismatch | at most 8 mV | sample 11 void: the solver stalls at 14.07 us (design notes, failure 21); 0.54 to 0.71 mV in the samples that ran (H: 0.29 to 0.38 mV in 4) | ss_cold | C5, schematic | **unmet as judged** (pending) |
 | noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | S2, schematic | met |
 | noise_total (project, F1) | at most 23 uV | 16.91 uV | ff_hot | S2, schematic | met |
 | settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
@@ -86,7 +86,8 @@ Other figures: the chopped flicker that reaches the input is 1.9 to 2.5 uV (34.7
 S2 and H); OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a clock gap
 of 5.7 to 9.1 ns (4.2 ns at ff, 1.32 V, -40 C, outside CI). The planted faults: the offset fault (a width
 typo on one Cs1 top-plate switch, in the schematic and the layout script) read 10.6 to 12.0 mV at ss_cold
-(hand run on a patched copy, four runs, 07:57 to 08:04), the adder fault (C2's bottom plate on x1) read
+(hand run on a patched copy, four runs, 07:57 to 08:04), but the faults check cannot judge it while
+offset_mismatch fails without it (pending), the adder fault (C2's bottom plate on x1) read
 loop_w2 100 % at every corner (H), and the layout fault (a lane-table slip joining Cs1's top plates)
 failed LVS (signoff run signoff/integ1.toml, 08:46). The corners at their crossings are in the design
 notes; only ota1_swing misses there too.

@@ -224,7 +224,8 @@ node is overloaded there (OTA1's fold nodes at 0.29 V, OTA2's at 0.27 V). The no
 first free node in the equation order, as ibias was before the references gained their source
 resistance. The planted offset fault's reruns stall the same way, as p2 falls, in about one ss_cold
 sample in three at 1e-3; no clean sample stopped in eight. The cause is not found; the dc, power and
-loop decks run at 1e-4.
+loop decks run at 1e-4. In the clean-clone CI run C5 the same stall voided one clean offset sample
+(ss_cold sample 11, 14.07 us, reltol 1e-3), so offset_mismatch and its planted fault are pending.
 
 **22. The loop bench had no operating point at ss_cold.** As failure 9: the search ended in NaN on every
 node. Fix: the loop deck starts from power-up with rst high for four cycles, as the settle and offset
@@ -383,6 +384,8 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
 - OTA1's extracted netlist in the sign-off configurations: the fingers as separate instances would make
   every whole-modulator run about 40 % slower; drawn with shared diffusion they would not.
 - integ1 is not drawn; its row integ1_settling runs on the schematic (ota1) and extracted sc1.
-- The planted offset fault's reruns stalled in about one ss_cold sample in three in a helper's runs at
-  ten times the width; at five times, with sc1 extracted, four of four ran through and read 10.6 to
-  12.0 mV (signoff sim offset on a patched copy, 07:57 to 08:04).
+- offset_mismatch and the planted offset fault (pending): a clean ss_cold sample stalls at reltol 1e-3
+  (failure 21), so the row is void as judged and the fault cannot be judged. The fault's reruns stalled
+  in about one sample in three in a helper's runs at ten times the width; at five times, with sc1
+  extracted, four of four ran through and read 10.6 to 12.0 mV (signoff sim offset on a patched copy,
+  07:57 to 08:04).
