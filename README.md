@@ -52,8 +52,8 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 
 | row | limit | worst | where | run, view | status |
 |---|---|---|---|---|---|
-| dc_error | at most 1 % of full scale | 0.06 % (means -0.5006, 0, +0.5006) | tt, din -0.5 and +0.5 | S1, schematic | met |
-| dc_decisions (project, R6) | at most 0 | 0 wrong of 572 judged | tt, all three inputs | S1, schematic | met |
+| dc_error | at most 1 % of full scale | 0.12 % (means -0.5012, -0.0004, +0.5002) | tt, din -0.5 | C5, schematic (S1: 0.06 %) | met |
+| dc_decisions (project, R6) | at most 0 | 0 wrong of 589 judged | tt, all three inputs | C5, schematic | met |
 | power | at most 350 uW | 245.2 uW | tt | merged circuit before sc1 was drawn, 05:47 to 06:00, schematic | met |
 | ota1_gain | at least 55 dB | 61.97 dB | ff_hot | C5, schematic; X 61.97 dB extracted | met |
 | ota1_ugf | at least 20 MHz | 24.68 MHz | ss_hot | C5, schematic; X 29.6 MHz extracted (sc1 on its schematic) | met |
@@ -64,8 +64,8 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | settling | at most 0.1 % | 0.095 % (integration phase; 0.011 % at the sampling phase's end) | ff_hot | C5, schematic | met, thin margin |
 | settling_mismatch | at most 0.1 % | 0.0153 % | ss_cold, sample 26 of 30 | C5, schematic | met |
 | offset_mismatch | at most 8 mV | sample 11 void: the solver stalls at 14.07 us (design notes, failure 21); 0.54 to 0.71 mV in the samples that ran (H: 0.29 to 0.38 mV in 4) | ss_cold | C5, schematic | **unmet as judged** (pending) |
-| noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | S2, schematic | met |
-| noise_total (project, F1) | at most 23 uV | 16.91 uV | ff_hot | S2, schematic | met |
+| noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | C5 and S2, schematic | met |
+| noise_total (project, F1) | at most 23 uV | 16.91 uV (flicker residual 2.2 to 2.8 uV) | ff_hot | C5 and S2, schematic | met |
 | settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
 | offset_start_cm (project, R1) | at most 10 mV | 5.32 mV in the first samples | ss_cold | C5 (unfinished); H 3.1 mV | met so far |
 | settling_input_cm (project) | at most 0.1 % | 0.0043 % | ss_cold, vcm + 50 mV | H, schematic | met |
