@@ -113,7 +113,7 @@ Review of the first cut and of the changed plan
      - OTA1 chopper-stabilised at fs/2; the noise bench prints the flicker that reaches the input and
        the total.
      - Project row noise_total (23 uV at 85 C, every corner). Result: noise_total 16.9 uV (ff_hot, run S2). Fixed: the
-       flicker that reaches the input falls from about 35 uV to 1.9 to 2.5 uV.
+       flicker that reaches the input falls from about 35 uV to 2.2 to 2.8 uV (1.9 to 2.4 uV with sc1 on its schematic).
    * - F2
      - OTA2's sinks carried less than its tail, so its fold node overloaded at each p2d step.
      - serious

@@ -82,8 +82,8 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | decimator, decimator_reset, decimator_setup_slack, decimator_hold_slack, decimator_violations | | - | - | not built (the decimator's issue) | pending |
 | sndr_typical, no_overload (stretch) | | - | - | not built | pending |
 
-Other figures: the chopped flicker that reaches the input is 1.9 to 2.5 uV (34.7 to 35.6 uV unchopped,
-S2 and H); OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a clock gap
+Other figures: the chopped flicker that reaches the input is 2.2 to 2.8 uV in C5, against 34.7 to 35.6 uV
+unchopped (H); OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a clock gap
 of 5.7 to 9.1 ns (4.2 ns at ff, 1.32 V, -40 C, outside CI). The planted faults: the offset fault (a width
 typo on one Cs1 top-plate switch, in the schematic and the layout script) read 10.6 to 12.0 mV at ss_cold
 (hand run on a patched copy, four runs, 07:57 to 08:04), but the faults check cannot judge it while

@@ -289,7 +289,8 @@ and 86 fF.
   and transmission-gate output switches (8u/16u, 1.7 kOhm at 0.6 V at ss_cold); the divide-by-two swaps
   at p2d falling and is held by rst with ch high (review C1); the load capacitor and the CMFB's sense
   capacitors sit across x1, outside the output switches (review C2). The in-band flicker that reaches the
-  input falls from 34.7 to 35.6 uV unchopped to 1.9 to 2.5 uV (noise bench, flicker_uv). The noise bench
+  input falls from 34.7 to 35.6 uV unchopped to 2.2 to 2.8 uV (noise bench, flicker_uv;
+  1.9 to 2.4 uV with sc1 on its schematic). The noise bench
   folds the virtual grounds' excess density at k fs/2 (k = 1, 3, 5, 7) into the band with unit weight,
   since the charge is sampled once a cycle and multiplied by (-1)^n; the continuous-time weighting
   (2/(k pi))^2 is printed beside it as flicker_cw_uv (1.0 to 1.2 uV).
