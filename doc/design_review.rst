@@ -26,7 +26,7 @@ Review of the architecture
      - rst ties the OTA inputs to vcmi and the outputs to vcm and presets the CMFB control node; Ci keeps
        vcm - vcmi.
      - Rows offset_start_cm and settle_start_cm (input common mode against vcmi when each window opens,
-       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the others that ran read 0.54 to 0.71 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
+       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
    * - R2
      - A .noise reading over 10 kHz misses the sampled noise it must estimate.
      - serious
@@ -39,7 +39,7 @@ Review of the architecture
      - serious
      - Per-device budget with the pair and gm-weighted loads; pair, sinks and sources sized for sigma
        under 2 mV.
-     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the others that ran read 0.54 to 0.71 mV; listed in signoff/pending.
+     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending.
    * - R4
      - The offset bench had no zero-DAC state, so 8 mV read as 0.2 to 0.4 mV.
      - serious
@@ -57,7 +57,7 @@ Review of the architecture
      - Decision budget half the gap for 1 mV; StrongARM pair L = 0.5 um.
      - Rows comp_deadline, comp_decision, comp_errors (every corner), dc_decisions and loop_decisions on
        the whole modulator. Result: margin 0.86 ns (ss_cold); decision 0.96 ns; no comparator error (helper runs); dc_decisions 0 of 572 (run S1, tt);
-       loop_decisions 0 at every corner (helper runs, unchopped OTA1; tt on the merged circuit).
+       loop_decisions 0 at every corner (run P).
    * - R7
      - The CI budget left out the agreement runs.
      - serious
@@ -127,8 +127,8 @@ Review of the first cut and of the changed plan
      - serious
      - A loop bench fits k1, k2 and the adder's ratios from the whole modulator's states.
      - Project rows loop_k1, loop_k2, loop_w1, loop_w2, loop_decisions (every corner); the planted
-       fault with C2's bottom-plate switch on x1. Result: loop_k1 0.18 %; loop_k2 0.66 %; loop_w1 and loop_w2 under 0.001 % (tt, merged circuit);
-       loop_decisions 0 at every corner (helper runs, unchopped OTA1; tt on the merged circuit); the adder fault read loop_w2 100 % at every corner (helper runs).
+       fault with C2's bottom-plate switch on x1. Result: loop_k1 0.31 %, loop_k2 0.68 %, loop_w1 and loop_w2 under 0.003 % (four corners, run P);
+       loop_decisions 0 at every corner (run P); the adder fault read loop_w2 100 % at every corner (helper runs).
    * - F4
      - The benches drove the circuit from ideal sources, and the decision path was judged at tt only.
      - serious
@@ -186,5 +186,7 @@ S1
 S2
   ``signoff sim`` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
   08:00, on the circuit of C5.
+P
+  ``signoff sim`` of the loop bench at the four corners, 09:04 to 09:26, on the circuit of C5.
 Helper runs
   The helpers' runs on the same cells before the merge, named with their times in the design notes.

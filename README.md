@@ -48,6 +48,7 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 - S2: `signoff sim` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
   08:00, on the circuit of C5.
 - H: helpers' runs on the same circuit before the merge (sc1 on its schematic), named in the design notes.
+- P: `signoff sim` of the loop bench at the four corners, 09:04 to 09:26, on the circuit of C5.
 - X: OTA1 on its extracted layout, hand runs 07:29 to 07:33 (sc1 on its schematic).
 
 | row | limit | worst | where | run, view | status |
@@ -63,7 +64,7 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | ota2_cmfb_pm (both phases) | at least 45 deg | 91.91 deg | tt | C5, schematic | met |
 | settling | at most 0.1 % | 0.095 % (integration phase; 0.011 % at the sampling phase's end) | ff_hot | C5, schematic | met, thin margin |
 | settling_mismatch | at most 0.1 % | 0.0153 % | ss_cold, sample 26 of 30 | C5, schematic | met |
-| offset_mismatch | at most 8 mV | sample 11 void: the solver stalls at 14.07 us (design notes, failure 21); 0.54 to 0.71 mV in the samples that ran (H: 0.29 to 0.38 mV in 4) | ss_cold | C5, schematic | **unmet as judged** (pending) |
+| offset_mismatch | at most 8 mV | sample 11 void: the solver stalls at 14.07 us (design notes, failure 21); 0.82 mV worst of the other 29 | ss_cold, sample 26 | C5, schematic | **unmet as judged** (pending) |
 | noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | C5 and S2, schematic | met |
 | noise_total (project, F1) | at most 23 uV | 16.91 uV (flicker residual 2.2 to 2.8 uV) | ff_hot | C5 and S2, schematic | met |
 | settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
@@ -71,8 +72,8 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | settling_input_cm (project) | at most 0.1 % | 0.0043 % | ss_cold, vcm + 50 mV | H, schematic | met |
 | ota1_swing (project, F5) | at least 200 mV per side | 123.6 mV | ss_hot | C5, schematic | **missed** (pending after three recorded attempts) |
 | ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C5, schematic | met |
-| loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.66 % (k2); k1 0.18 %, w1 and w2 under 0.001 % | tt | merged circuit, 05:47 to 06:00; H 0.16 to 0.47 % at all four corners on the unchopped OTA1 | met |
-| loop_decisions (project, F4) | at most 0 | 0 | all four corners | H (unchopped OTA1); tt on the merged circuit | met |
+| loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.68 % (k2); k1 0.31 %, w1 and w2 under 0.003 % | ff_hot (k2), tt (k1) | P, schematic | met |
+| loop_decisions (project, F4) | at most 0 | 0 | all four corners | P, schematic | met |
 | comp_deadline (project, R6) | at least 0 ns | 0.86 ns | ss_cold | H and make crossings (ss, 1.08 V, -40 C), schematic | met |
 | comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | H, schematic | met |
 | comp_errors (project) | at most 0 | 0 | all corners | H; tt and ff_hot on the final circuit (07:39) | met |
