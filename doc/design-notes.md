@@ -318,10 +318,10 @@ and 86 fF.
 sc1 (layout/sc1.py) is drawn: 40 Cs1/Ci1 units of 250 fF in a common-centroid array (each of the four
 kinds point-symmetric about the centre) inside a ring of 30 dummies tied to vss, routed on Metal4 lanes
 between the rows with TopMetal1 and Metal5 stubs, and a row of its 22 switches under Metal3 tracks. It is
-181 um square (32,772 um^2), clean in the kit's DRC deck and matched in LVS (signoff run
+about 180 um square (32,561 um^2), clean in the kit's DRC deck and matched in LVS (signoff run
 signoff/integ1.toml), and every row that uses sc1 runs on its extracted netlist. Extraction moved OTA1's
 UGF from 30.8 to 24.7 MHz at ss_hot (limit 20) and the noise bench's measured Cs1 path from 1.1 to
-1.47 pF. OTA1 (layout/ota1.py) is drawn as a first cut, 231 x 71 um: the input pair as eight two-finger
+1.3 to 1.4 pF (bottom-plate wiring and switch junctions; run C5). OTA1 (layout/ota1.py) is drawn as a first cut, 231 x 71 um: the input pair as eight two-finger
 units ABABBABA with a dummy at each end in its own well, the chopper switches under it with vss taps
 between them, sinks, sources and cascodes in ABBA units. It is DRC clean and matched in LVS by hand
 (07:40); on its extracted netlist ota1_ac read 61.97 to 67.28 dB, 29.6 to 38.7 MHz and 78.9 deg or more
