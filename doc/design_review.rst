@@ -26,7 +26,7 @@ Review of the architecture
      - rst ties the OTA inputs to vcmi and the outputs to vcm and presets the CMFB control node; Ci keeps
        vcm - vcmi.
      - Rows offset_start_cm and settle_start_cm (input common mode against vcmi when each window opens,
-       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 5.3 mV in the first samples (C5 unfinished); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
+       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 4.5 mV (ff_hot); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
    * - R2
      - A .noise reading over 10 kHz misses the sampled noise it must estimate.
      - serious
@@ -56,7 +56,7 @@ Review of the architecture
      - serious
      - Decision budget half the gap for 1 mV; StrongARM pair L = 0.5 um.
      - Rows comp_deadline, comp_decision, comp_errors (every corner), dc_decisions and loop_decisions on
-       the whole modulator. Result: margin 0.86 ns (ss_cold); decision 0.96 ns; no comparator error (helper runs); dc_decisions 0 of 572 (run S1, tt);
+       the whole modulator. Result: margin 0.86 ns (ss_cold); decision 0.96 ns; no comparator error at any corner (run C5); dc_decisions 0 of 572 (run S1, tt);
        loop_decisions 0 at every corner (run P).
    * - R7
      - The CI budget left out the agreement runs.
@@ -86,7 +86,7 @@ Second review of the plan
      - The input common mode moves OTA1's input common mode one for one.
      - serious
      - The allowed input common mode is stated (vcm +- 50 mV, balanced drive).
-     - Row settling_input_cm at both edges, ss_cold. Result: 0.0043 % (helper run, ss_cold, vcm + 50 mV).
+     - Row settling_input_cm at both edges, ss_cold. Result: 0.0144 % (ss_cold, vcm - 50 mV, run C5).
    * - 2
      - The CMFB loop was checked in one phase only.
      - serious

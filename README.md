@@ -68,15 +68,15 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | C5 and S2, schematic | met |
 | noise_total (project, F1) | at most 23 uV | 16.91 uV (flicker residual 2.2 to 2.8 uV) | ff_hot | C5 and S2, schematic | met |
 | settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
-| offset_start_cm (project, R1) | at most 10 mV | 5.32 mV in the first samples | ss_cold | C5 (unfinished); H 3.1 mV | met so far |
-| settling_input_cm (project) | at most 0.1 % | 0.0043 % | ss_cold, vcm + 50 mV | H, schematic | met |
+| offset_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
+| settling_input_cm (project) | at most 0.1 % | 0.0144 % | ss_cold, vcm - 50 mV | C5, schematic | met |
 | ota1_swing (project, F5) | at least 200 mV per side | 123.6 mV | ss_hot | C5, schematic | **missed** (pending after three recorded attempts) |
 | ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C5, schematic | met |
 | loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.68 % (k2); k1 0.31 %, w1 and w2 under 0.003 % | ff_hot (k2), tt (k1) | P, schematic | met |
 | loop_decisions (project, F4) | at most 0 | 0 | all four corners | P, schematic | met |
-| comp_deadline (project, R6) | at least 0 ns | 0.86 ns | ss_cold | H and make crossings (ss, 1.08 V, -40 C), schematic | met |
-| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | H, schematic | met |
-| comp_errors (project) | at most 0 | 0 | all corners | H; tt and ff_hot on the final circuit (07:39) | met |
+| comp_deadline (project, R6) | at least 0 ns | 0.86 ns | ss_cold | C5, schematic | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | C5, schematic | met |
+| comp_errors (project) | at most 0 | 0 | all four corners | C5, schematic | met |
 | switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | S2, extracted sc1 | met |
 | integ1_settling (integ1) | at most 0.1 % | - | - | integ1 not drawn | pending |
 | model_agreement, dc_error_corners, sndr | | - | - | not built (the model's issue) | pending |
