@@ -86,7 +86,7 @@ Second review of the plan
      - The input common mode moves OTA1's input common mode one for one.
      - serious
      - The allowed input common mode is stated (vcm +- 50 mV, balanced drive).
-     - Row settling_input_cm at both edges, ss_cold. Result: 0.0144 % (ss_cold, vcm - 50 mV, run C5).
+     - Row settling_input_cm at both edges, ss_cold. Result: 0.0144 % (ss_cold, vcm + 50 mV, run C5).
    * - 2
      - The CMFB loop was checked in one phase only.
      - serious

@@ -69,7 +69,7 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 | noise_total (project, F1) | at most 23 uV | 16.91 uV (flicker residual 2.2 to 2.8 uV) | ff_hot | C5 and S2, schematic | met |
 | settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
 | offset_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
-| settling_input_cm (project) | at most 0.1 % | 0.0144 % | ss_cold, vcm - 50 mV | C5, schematic | met |
+| settling_input_cm (project) | at most 0.1 % | 0.0144 % | ss_cold, vcm + 50 mV | C5, schematic | met |
 | ota1_swing (project, F5) | at least 200 mV per side | 123.6 mV | ss_hot | C5, schematic | **missed** (pending after three recorded attempts) |
 | ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C5, schematic | met |
 | loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.68 % (k2); k1 0.31 %, w1 and w2 under 0.003 % | ff_hot (k2), tt (k1) | P, schematic | met |
