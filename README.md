@@ -55,7 +55,7 @@ too. Runs, on 2026-12-21 on this project's 8-core machine:
 |---|---|---|---|---|---|
 | dc_error | at most 1 % of full scale | 0.12 % (means -0.5012, -0.0004, +0.5002) | tt, din -0.5 | C5, schematic (S1: 0.06 %) | met |
 | dc_decisions (project, R6) | at most 0 | 0 wrong of 589 judged | tt, all three inputs | C5, schematic | met |
-| power | at most 350 uW | 245.2 uW | tt | merged circuit before sc1 was drawn, 05:47 to 06:00, schematic | met |
+| power | at most 350 uW | 246.1 uW | tt | C5, schematic | met |
 | ota1_gain | at least 55 dB | 61.97 dB | ff_hot | C5, schematic; X 61.97 dB extracted | met |
 | ota1_ugf | at least 20 MHz | 24.68 MHz | ss_hot | C5, schematic; X 29.6 MHz extracted (sc1 on its schematic) | met |
 | ota1_pm | at least 60 deg | 83.95 deg | ff_hot | C5, schematic; X 78.9 deg extracted | met |
