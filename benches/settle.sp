@@ -5,7 +5,8 @@
 * Three runs of the same sequence: as clocked; with phase 2 of cycle N stretched 20 times; with phase 1 of
 * cycle N+1 stretched 20 times (ck held, so clkgen's own phases stretch). The error of each phase end is
 * the difference of x1 (differential) from the stretched run's value at that phase end, as a share of the
-* step. Also printed: the first OTA's input common mode against vcmi when the window opens (cycle N start).
+* step. Each run stops about a tenth of a cycle after its last measured phase end. Also printed: the
+* first OTA's input common mode against vcmi when the window opens (cycle N start).
 * The run starts from power-up (uic: every node at 0 V, the supplies and references on at t = 0) with
 * rst high for four cycles: for some ss_cold mismatch samples ngspice's operating-point search ends in NaN
 * on every node (design notes), and a power-up is the start the chip sees anyway.
@@ -34,14 +35,15 @@ rin  inns inn 100
 vfc  nfclk 0 {fclk}
 vnst nnst  0 {nstep}
 .save v(x1p) v(x1n) v(p1) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnst)
-.tran 0.1n {(nstep+13)/fclk} 0 5n uic
+.tran 0.1n {(nstep+11.1)/fclk} 0 5n uic
+.csparam tstopa = {(nstep+1.6)/fclk}
 .control
 set num_threads=1
 * run A, as clocked (ts1 beyond the run)
 alterparam ts1=1
 alterparam ts2=1
 reset
-run
+tran 0.1n $&tstopa 0 5n uic
 let tclk = 1/v(nfclk)[0]
 let nst = v(nnst)[0]
 let hv = 0.5*v(vdd)[0]
@@ -75,7 +77,8 @@ alterparam ts1=$&vts
 alterparam ts2=$&vts
 alterparam tdb=$&vtd
 reset
-run
+let tstop = (nst+10.6)*tclk
+tran 0.1n $&tstop 0 5n uic
 let tclk = $vtclk
 let nst = $vnst
 let hv = $vhv
@@ -93,7 +96,8 @@ alterparam ts1=$&vts1
 alterparam ts2=$&vts2
 alterparam tdb=$&vtd
 reset
-run
+let tstop = (nst+11.1)*tclk
+tran 0.1n $&tstop 0 5n uic
 let tclk = $vtclk
 let nst = $vnst
 let hv = $vhv

@@ -357,6 +357,42 @@ cores and over 6 h on 2, past the 120 min limit there. The 2-core projection is 
 problem: the offset deck's 2 ns step limit (failure 21's stalls) doubles its cost, and the planted
 offset fault repeats its 30 samples.
 
+### Attempt 3 at the speed bar, and what the time is
+
+Scratch copies of the speed deck, 12 cycles at tt, din = -0.5, eight copies at once (signoff sim on a
+scratch configuration, 11:38 to 11:45):
+
+| copy | settings | s a cycle | points a cycle (accepted / rejected) | iterations a tried point |
+|---|---|---|---|---|
+| a | gear, reltol 1e-4 (the dc deck's) | 18.6 | 655 / 274 | 3.7 |
+| b | gear, reltol 1e-3 | 11.1 | 259 / 99 | 5.3 |
+| e | b with itl4 = 50 | 11.1 | the same counts, to the point | |
+| g | b with gmin = 1e-15 | 11.0 | 260 / 100 | 5.3 |
+| h | b with abstol = 1e-10, vntol = 1e-5 | 10.5 | 258 / 98 | 5.0 |
+| d | b with chgtol = 1e-16 | 20.6 | 779 / 318 | 3.4 |
+| c | b with maxord = 1 (backward Euler) | 24.1 | 776 / 501 | 3.6 |
+| f | b with method = trap | stalled at 4.11 us | | |
+
+itl4 = 50 changing nothing to the point says that no time point ever needed ten Newton iterations: the
+rejected points are the truncation-error test's, not failed iterations. perf on one copy of b alone (4.5
+cycles, 12:00): 57.8 % of the time in the PSP model's code, 15.9 % in libm under it, 21.4 % in ngspice's
+own (matrix and bookkeeping). The time is device evaluations: 344 PSP instances at about 12 us each, 5.3
+iterations a tried point and about 360 tried points a cycle at 1e-3. The bar (2.9 s a cycle at eight at
+once) needs about a quarter of that at 1e-3: half the instances (the clock generator holds 136 of 344)
+and half the points times iterations; no solver setting found gives more than 5 %. The dc deck at 1e-3
+with failure 20's twelve breakpoints at the decision stalled again at din = +0.5 after five cycles
+(1.959 us, as p2 falls, "trouble with node vrefp"; signoff sim dc, 11:46 to 11:51), so reltol 1e-3 is not
+safe for a 210-cycle run and the dc, power and loop decks stay at 1e-4. Three attempts are recorded: reltol
+1e-3 (stalls, failure 21; decisions, failure 20), a 40 ns step limit and MIM capacitors in the clock
+generator (4 to 9 %), and the solver settings above. The row stays unmet, pending: out of reach for this
+circuit on this simulator without a leaner clock generator.
+
+What CI runs was cut instead, no row changed: the offset deck takes k1 from 4 cycles of its known input
+instead of 16 (28 cycles a run instead of 40), the settle deck's three runs stop about a tenth of a cycle
+after their last measured phase end (run A after 9.6 cycles instead of 21), and the planted offset fault
+is judged on the project row offset_corners (four runs, no mismatch) instead of the 30 samples of
+offset_mismatch.
+
 ## Corners at their crossings
 
 `make crossings` (perf/crossings.toml, sc1 extracted) ran each block's shortest bench once at nine
