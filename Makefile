@@ -2,7 +2,7 @@
 #   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean
 #   make test    the measurement scripts' tests, the layouts, then every sign-off configuration (side by
 #                side); fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
-#   make layout  the drawn cells' GDS in build/gds
+#   make layout  the drawn cells' GDS in build/gds (integ1 last: it reads the others)
 #   make bench B=settle C=ss_cold   one bench at one corner while designing
 #   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
 #   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
@@ -40,7 +40,7 @@ signoff:
 
 layout:
 	@mkdir -p build/gds
-	@for script in layout/sc1.py layout/ota1.py; do \
+	@for script in layout/sc1.py layout/ota1.py layout/sccmfb.py layout/integ1.py; do \
 	  echo "klayout $$script"; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
 	done

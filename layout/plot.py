@@ -1,5 +1,6 @@
 """Renders a drawn cell's GDS (build/gds/CELL.gds) to doc/CELL_layout.png with the kit's layer colours.
-Run with KLayout: klayout -zz -rd cell=sc1 -r layout/plot.py (make plots)."""
+Run with KLayout: klayout -zz -rd cell=sc1 -r layout/plot.py; it wrote doc/sc1_layout.png, doc/ota1_layout.png
+and doc/integ1_layout.png."""
 import os
 
 import klayout.db as db

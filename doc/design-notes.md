@@ -326,8 +326,26 @@ units ABABBABA with a dummy at each end in its own well, the chopper switches un
 between them, sinks, sources and cascodes in ABBA units. It is DRC clean and matched in LVS by hand
 (07:40); on its extracted netlist ota1_ac read 61.97 to 67.28 dB, 29.6 to 38.7 MHz and 78.9 deg or more
 (hand runs, 07:29 to 07:33, sc1 on the schematic). It is not yet in the sign-off configurations, since its
-176 transistor instances (one a finger) would slow each whole-modulator run by about 40 %. integ1 is not
-drawn.
+176 transistor instances (one a finger) would slow each whole-modulator run by about 40 %.
+
+integ1 (layout/integ1.py) is drawn, 251 x 325 um: sccmfb, ota1 and sc1 stacked from the bottom, read from
+their GDS and joined by straight Metal3 stubs to Metal4 columns in a channel on their left. The script finds
+each part's pins by their labels (and stops where a stub would pass another net's Metal3), so a redrawn
+ota1 drops in. vgp/vgn and outp/outn each run on two columns between vss shields, with one Metal3/Metal5
+twist in a gap between the parts where that evens the lengths: 122.1 um for each of vgp and vgn, 179.1 um
+for each of outp and outn. sccmfb (layout/sccmfb.py, 57 x 35 um) has its MIMs in one row mirrored about the
+centre (refresh, sense, sense, refresh), its switches and reset NMOS in a row under its tracks, and cmc's
+track between vbn and vcm. Extracted wiring: vgp 228.1 fF and vgn 223.8 fF (sc1 alone 193.7 and 191.0),
+outp 318.5 and outn 311.3 fF, cmc 23.3 fF in sccmfb against its 5 fF estimate. Runs: DRC zero errors on
+integ1 (the kit's deck, one thread, 12:02 to 12:03) and on sccmfb (12:01); `signoff extract
+signoff/integ1.toml integ1` matched (12:03). The lvs check of `signoff run signoff/integ1.toml --only lvs`
+still fails (12:03): the schematic holds ideal elements, ota1.sp's ten wire estimates and sccmfb.sp's cwcm,
+which stay while ota1 is simulated as a schematic and integ2 (undrawn) uses sccmfb; a scratch copy of the
+configuration whose integ1 took ota1 and sccmfb without those lines passed it (12:03). Settling on the
+extracted integ1 (`signoff sim signoff/integ1.toml settle --samples 0 -j 1`): 0.0920 % at ff_hot
+(integration phase; 0.0073 % at the sampling phase's end), against 0.095 % on the schematic (C5), and
+0.0092 % at ss_cold (12:02 to 12:10); 0.0150 % at tt and 0.0105 % at ss_hot (12:15 to 12:23). Without the filterforward configuration's solver options (gear, reltol 1e-3) the
+ff_hot run stopped at 3.13 us, "timestep too small" at vrefp (11:57).
 
 ## Simulation time (design review R7, F6, C4)
 
@@ -384,7 +402,8 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
 - The stalls at reltol 1e-3 (failure 21) and the speed bar (Simulation time).
 - OTA1's extracted netlist in the sign-off configurations: the fingers as separate instances would make
   every whole-modulator run about 40 % slower; drawn with shared diffusion they would not.
-- integ1 is not drawn; its row integ1_settling runs on the schematic (ota1) and extracted sc1.
+- integ1's LVS reference: the wire estimates of ota1.sp and sccmfb.sp fail the lvs check on the drawn
+  integ1 (Layout).
 - offset_mismatch and the planted offset fault (pending): a clean ss_cold sample stalls at reltol 1e-3
   (failure 21), so the row is void as judged and the fault cannot be judged. The fault's reruns stalled
   in about one sample in three in a helper's runs at ten times the width; at five times, with sc1
