@@ -1,5 +1,28 @@
 * clkgen: non-overlapping phases, delayed bottom-plate phases, comparator clock and chopper phases
 * Measured (benches/comp.sp): gap 6.1 ns tt, 7.2 ss_cold, 9.1 ss_hot, 5.7 ff_hot; p1 to p1d 1.2 to 2.0 ns.
+* slow inverters of the delays: L = 1 um, PMOS 4x NMOS W for equal edges, loaded by MOS caps
+* gap2: two stages, about 2.3 ns each at tt and 3.6 ns at ss_hot
+.subckt gap2 a y vdd vss
+XMg1p m a vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMg1n m a vss vss sg13_lv_nmos w=0.3u l=1u
+XCg1n vss m vss vss sg13_lv_nmos w=2.5u l=2u
+XCg1p vdd m vdd vdd sg13_lv_pmos w=2.5u l=2u
+XMg2p y m vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMg2n y m vss vss sg13_lv_nmos w=0.3u l=1u
+XCg2n vss y vss vss sg13_lv_nmos w=2.5u l=2u
+XCg2p vdd y vdd vdd sg13_lv_pmos w=2.5u l=2u
+.ends gap2
+
+* dly2: two lighter stages
+.subckt dly2 a y vdd vss
+XMd1p m a vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMd1n m a vss vss sg13_lv_nmos w=0.3u l=1u
+XCd1n vss m vss vss sg13_lv_nmos w=0.7u l=1u
+XMd2p y m vdd vdd sg13_lv_pmos w=1.2u l=1u
+XMd2n y m vss vss sg13_lv_nmos w=0.3u l=1u
+XCd2n vss y vss vss sg13_lv_nmos w=0.7u l=1u
+.ends dly2
+
 .subckt clkgen ck rst p1 p1b p1d p1db p2 p2b p2d p2db cmpclk ch chb chx chxb vdd vss
 * ck input inverter (phase-2 NAND and cmpclk gate input); ck itself drives the phase-1 NAND
 XMi1p ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -10,16 +33,8 @@ XMap_1 a1 ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMaq_1 a1 p2db vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMan_1 a1 p2db ax_1 vss sg13_lv_nmos w=0.6u l=0.13u
 XMao_1 ax_1 ck vss vss sg13_lv_nmos w=0.6u l=0.13u
-* gap delay: two slow inverters, L = 1 um, PMOS 4x NMOS W for equal edges, loaded by MOS caps
-* (about 2.3 ns each at tt, 3.6 ns at ss_hot: most of the gap)
-XMg1p_1 g1_1 a1 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMg1n_1 g1_1 a1 vss vss sg13_lv_nmos w=0.3u l=1u
-XCg1n_1 vss g1_1 vss vss sg13_lv_nmos w=2.5u l=2u
-XCg1p_1 vdd g1_1 vdd vdd sg13_lv_pmos w=2.5u l=2u
-XMg2p_1 g2_1 g1_1 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMg2n_1 g2_1 g1_1 vss vss sg13_lv_nmos w=0.3u l=1u
-XCg2n_1 vss g2_1 vss vss sg13_lv_nmos w=2.5u l=2u
-XCg2p_1 vdd g2_1 vdd vdd sg13_lv_pmos w=2.5u l=2u
+* gap delay: most of the gap
+xg_1 a1 g2_1 vdd vss gap2
 * sharpen the slow edge, then true and complement taps (g3 active high, g4 active low)
 XMs1p_1 g3_1 g2_1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs1n_1 g3_1 g2_1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -30,13 +45,8 @@ XMbp1_1 p1 g4_1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMbn1_1 p1 g4_1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMbp2_1 p1b g3_1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMbn2_1 p1b g3_1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-* p -> pd delay: two lighter slow inverters (p1 -> p1d 1.3 ns at tt, 2.0 ns at ss_hot)
-XMd1p_1 d1_1 g4_1 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMd1n_1 d1_1 g4_1 vss vss sg13_lv_nmos w=0.3u l=1u
-XCd1n_1 vss d1_1 vss vss sg13_lv_nmos w=0.7u l=1u
-XMd2p_1 d2_1 d1_1 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMd2n_1 d2_1 d1_1 vss vss sg13_lv_nmos w=0.3u l=1u
-XCd2n_1 vss d2_1 vss vss sg13_lv_nmos w=0.7u l=1u
+* p -> pd delay (p1 -> p1d 1.3 ns at tt, 2.0 ns at ss_hot)
+xd_1 g4_1 d2_1 vdd vss dly2
 * sharpen: d3 active high, nd active low
 XMs3p_1 d3_1 d2_1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs3n_1 d3_1 d2_1 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -52,14 +62,7 @@ XMap_2 a2 ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMaq_2 a2 p1db vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMan_2 a2 p1db ax_2 vss sg13_lv_nmos w=0.6u l=0.13u
 XMao_2 ax_2 ckb vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMg1p_2 g1_2 a2 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMg1n_2 g1_2 a2 vss vss sg13_lv_nmos w=0.3u l=1u
-XCg1n_2 vss g1_2 vss vss sg13_lv_nmos w=2.5u l=2u
-XCg1p_2 vdd g1_2 vdd vdd sg13_lv_pmos w=2.5u l=2u
-XMg2p_2 g2_2 g1_2 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMg2n_2 g2_2 g1_2 vss vss sg13_lv_nmos w=0.3u l=1u
-XCg2n_2 vss g2_2 vss vss sg13_lv_nmos w=2.5u l=2u
-XCg2p_2 vdd g2_2 vdd vdd sg13_lv_pmos w=2.5u l=2u
+xg_2 a2 g2_2 vdd vss gap2
 XMs1p_2 g3_2 g2_2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs1n_2 g3_2 g2_2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMs2p_2 g4_2 g3_2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -68,12 +71,7 @@ XMbp1_2 p2 g4_2 vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMbn1_2 p2 g4_2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMbp2_2 p2b g3_2 vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMbn2_2 p2b g3_2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMd1p_2 d1_2 g4_2 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMd1n_2 d1_2 g4_2 vss vss sg13_lv_nmos w=0.3u l=1u
-XCd1n_2 vss d1_2 vss vss sg13_lv_nmos w=0.7u l=1u
-XMd2p_2 d2_2 d1_2 vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMd2n_2 d2_2 d1_2 vss vss sg13_lv_nmos w=0.3u l=1u
-XCd2n_2 vss d2_2 vss vss sg13_lv_nmos w=0.7u l=1u
+xd_2 g4_2 d2_2 vdd vss dly2
 XMs3p_2 d3_2 d2_2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs3n_2 d3_2 d2_2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMs4p_2 n2d d3_2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
@@ -84,15 +82,10 @@ XMbp4_2 p2db d3_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMbn4_2 p2db d3_2 vss vss sg13_lv_nmos w=2u l=0.13u
 * cmpclk from the delayed phases at their loads, so that it can only rise after p1d has fallen and only
 * fall after p2d has risen: x = NOR(p1dl, p2d); cmpclk = x AND ckb (ckb keeps it low in the other gap,
-* from p2d falling to p1d rising). p1dl is p1d through two slow inverters (the d1/d2 stages' devices): the
+* from p2d falling to p1d rising). p1dl is p1d through a dly2 (the p -> pd delay's stages): the
 * comparator evaluates after the OTA outputs (the adder's bottom plates) have recovered from the kick of
 * the phase-1 switches opening at p1 and p1d (a 3 mV dip of y at tt flipped a 2.4 mV decision: design notes).
-XMl1p p1dx p1d vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMl1n p1dx p1d vss vss sg13_lv_nmos w=0.3u l=1u
-XCl1n vss p1dx vss vss sg13_lv_nmos w=0.7u l=1u
-XMl2p p1dl p1dx vdd vdd sg13_lv_pmos w=1.2u l=1u
-XMl2n p1dl p1dx vss vss sg13_lv_nmos w=0.3u l=1u
-XCl2n vss p1dl vss vss sg13_lv_nmos w=0.7u l=1u
+xl p1d p1dl vdd vss dly2
 XMxp1 xo  p1dl vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMxp2 xnr p2d xo  vdd sg13_lv_pmos w=1u l=0.13u
 XMxn1 xnr p1dl vss vss sg13_lv_nmos w=0.3u l=0.13u

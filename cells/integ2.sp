@@ -5,4 +5,6 @@ xsc  inp inn vgp vgn outp outn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
 xota vgn vgp outp outn cmg vbp vbn vbnc vdd vss ota2
 * sense caps 50 fF, refresh caps 25 fF
 xcm  outp outn cmg vcm vbn p1 p1b p2 p2b rst vdd vss sccmfb ws=5.7u wr=4.03u
+* wire estimate: integ1's drawn sccmfb extracts 23 fF on its control node
+cwcm cmg vss 23f
 .ends integ2

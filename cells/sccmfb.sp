@@ -20,6 +20,4 @@ xs5 rp cmc p1 p1b vdd vss tg wn=0.5u wp=0.5u lnm=0.13u lpm=0.13u
 xs6 rn cmc p1 p1b vdd vss tg wn=0.5u wp=0.5u lnm=0.13u lpm=0.13u
 xs7 bp outp p1 p1b vdd vss tg wn=0.5u wp=0.5u lnm=0.13u lpm=0.13u
 xs8 bn outn p1 p1b vdd vss tg wn=0.5u wp=0.5u lnm=0.13u lpm=0.13u
-* wire estimate
-cwcm cmc vss 5f
 .ends sccmfb
