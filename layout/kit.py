@@ -116,3 +116,29 @@ def mosn(d, kind, x0, y0, w, l, ng=1):
 def mos_width(l, ng):
     """Active width of a kit MOS."""
     return ng * (l + 0.38) + 0.3
+
+
+def mos1(d, kind, x0, y0, w, l, side):
+    """A single-finger kit MOS with its active's lower left corner at (x0, y0), gate contacted beyond the
+    channel's `side` ("top" or "bottom") and brought out on Metal1 to the left; source (left strip) and
+    drain (right strip) landed on Metal2 at the same end, so that all three risers leave on one side.
+    Returns the Metal2 landing points (x, y) of gate, source and drain."""
+    d.device(kind, x0, y0, w=f"{w}u", l=f"{l}u", ng=1)
+    g = x0 + 0.34
+    gc = round((g + l / 2) / 0.005) * 0.005       # on the 5 nm grid
+    xg = x0 - 0.55
+    if side == "top":
+        y1 = y0 + w
+        yc, ys = y1 + 0.45, y1 - 0.5
+        d.rect("GatPoly", g, y1, g + l, y1 + 0.62)
+        d.rect("Metal1", xg - 0.195, y1 + 0.255, gc + 0.13, y1 + 0.645)
+    else:
+        yc, ys = y0 - 0.45, y0 + 0.5
+        d.rect("GatPoly", g, y0 - 0.62, g + l, y0)
+        d.rect("Metal1", xg - 0.195, y0 - 0.645, gc + 0.13, y0 - 0.255)
+    d.rect("Cont", gc - 0.08, yc - 0.08, gc + 0.08, yc + 0.08)
+    d.via("Metal1", "Metal2", xg, yc)
+    xs, xd = x0 + 0.15, x0 + l + 0.53
+    d.via("Metal1", "Metal2", xs, ys)
+    d.via("Metal1", "Metal2", xd, ys)
+    return (xg, yc), (xs, ys), (xd, ys)

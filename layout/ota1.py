@@ -3,40 +3,39 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, mos_width, mosn  # noqa: E402
+from kit import Drawing, mos1, mos_width, mosn  # noqa: E402
 
 d = Drawing("ota1")
 
-# Rows, bottom to top: the sinks' long halves (row B), channel B, the other NMOS (row A), channel A, the PMOS
-# (row P), channel C, the PMOS sources (row Q).
-# Channel A: the two nets of each differential pair on adjacent tracks between quiet ones, so that both see
-# the same neighbours and nearly the same riser length; booster inputs f1/f2 apart from outputs gb1/gb2 (a
-# Miller capacitance across the booster); the chopper clocks between vss and vdd. Shields vss2..vss6 and
+# Two rows of tall single-finger units (the sinks' short lower halves in five-finger units) about one
+# channel of Metal3 tracks: the NMOS (row A) hang from the channel's lower edge with all three contacts at
+# their top, the PMOS (row P) stand on its upper edge with all three at their bottom. Magic extracts each
+# finger as one transistor, so the fingers are as wide as the models allow: the kit's PMOS need a steeply
+# higher |Vgs| for the same current density above 15 um a finger (l = 0.5u: +4 mV at 15 um, +33 mV at
+# 20 um, +125 mV at 30 um against 5 um fingers, tt), so no PMOS finger is wider than 16 um. The NMOS carry
+# smoothly more current per um as their fingers widen, which moves the sinks off bias's vbn replica (5 and
+# 2.5 um fingers) and the output common mode with them (-42 to -49 mV with two fingers a side); 9.2 and
+# 2.75 um fingers keep the sinks within 6 mV of it (design notes, Layout).
+# The channel: the two nets of each differential pair on adjacent tracks between quiet ones, so that both
+# see the same neighbours and nearly the same riser length; booster inputs f1/f2 apart from outputs gb1/gb2
+# (a Miller capacitance across the booster); the chopper clocks between vss and vdd. Shields vss2..vss6 and
 # vdd2, vdd3 are strapped to vss and vdd at the left edge.
 TRACKS = ["vss2", "m1", "m2", "cmg", "vss6", "gb1", "gb2", "vss3", "f1", "f2", "vss4", "g1", "g2", "vss5",
           "inp", "inn", "vss", "ch", "chx", "chb", "chxb", "vdd",
           "outp", "outn", "vbpc", "op", "on", "vdd3", "s1", "s2", "vbp", "ts", "vdd2"]
 SHIELD = {"vss2": "vss", "vss3": "vss", "vss4": "vss", "vss5": "vss", "vss6": "vss", "vdd2": "vdd", "vdd3": "vdd"}
-TRACKS_B = ["vss", "m1", "cmg", "m2"]          # channel B, strapped to channel A on Metal4 at the left edge
-TRACKS_C = ["vdd", "s1", "s2", "vbp"]          # channel C, strapped on Metal4 through gaps in row P
 PORTS = ["inp", "inn", "outp", "outn", "cmg", "vbp", "vbpc", "ch", "chb", "chx", "chxb", "vdd", "vss"]
-YT0 = 8.0
+YT0 = 2.5                                      # lowest track
 track_y = {net: YT0 + k for k, net in enumerate(TRACKS)}
-track_b = {net: -5.0 + k for k, net in enumerate(TRACKS_B)}
-YU = YT0 + len(TRACKS) + 2.0                   # PMOS row
-YB = -8.2                                      # row B
-track_c = {net: YU + 7.5 + k for k, net in enumerate(TRACKS_C)}
-YQ = YU + 7.5 + len(TRACKS_C) + 1.0            # row Q
+YA = 0.0                                       # top of row A's actives
+YU = YT0 + len(TRACKS) + 2.0                   # bottom of row P's actives
 GAP = 1.3                                      # active to active in a row
 span = {}                                      # x reach of each track
-span_b = {}
-span_c = {}
-straps = []
 
 
-def reach(x, net, spans=span):
-    lo, hi = spans.get(net, (x, x))
-    spans[net] = (min(lo, x), max(hi, x))
+def reach(x, net):
+    lo, hi = span.get(net, (x, x))
+    span[net] = (min(lo, x), max(hi, x))
 
 
 def riser_up(x, y, net):
@@ -47,24 +46,8 @@ def riser_up(x, y, net):
     d.via("Metal2", "Metal3", x, yt)
 
 
-def riser_b(x, y, net):
-    """Row B: Metal2 up to channel B."""
-    yt = track_b[net]
-    reach(x, net, span_b)
-    d.rect("Metal2", x - 0.13, y - 0.195, x + 0.13, yt + 0.195)
-    d.via("Metal2", "Metal3", x, yt)
-
-
-def riser_q(x, y, net):
-    """Row Q: Metal2 down to channel C."""
-    yt = track_c[net]
-    reach(x, net, span_c)
-    d.rect("Metal2", x - 0.13, yt - 0.195, x + 0.13, y + 0.195)
-    d.via("Metal2", "Metal3", x, yt)
-
-
 def riser_down(x, y, net):
-    """PMOS row: Metal4 from a landing point down to the net's track, clear of row A's Metal2."""
+    """Row P: Metal4 from a landing point down to the net's track, clear of row A's Metal2."""
     yt = track_y[net]
     reach(x, net)
     d.via("Metal2", "Metal4", x, y)
@@ -72,27 +55,33 @@ def riser_down(x, y, net):
     d.via("Metal3", "Metal4", x, yt)
 
 
-def row(y0, kind, items, x, riser):
-    """Place a row's taps and devices left to right; returns the x after the last."""
-    tap = "ptap1" if kind == "nmos" else "ntap1"
+def row(kind, items, x):
+    """Place a row's taps and units left to right; returns the x after the last and the row's height.
+    Taps are columns of the row's full height, so that every diffusion is within a few um of one (LU.a, LU.b)."""
+    top = kind == "nmos"
+    h = max(it[0] / (it[5] if len(it) > 5 else 1) for it in items if it[0] != "tap")
+    tap = "ptap1" if top else "ntap1"
+    riser = riser_up if top else riser_down
     for it in items:
-        if it[0] == "strap":                    # a free column for a Metal4 strap from channel C
-            straps.append((x + 0.5, it[1]))
-            x += 1.3
-            continue
         if it[0] == "tap":
-            d.device(tap, x, y0, w="1u", l="1u")
-            d.via("Metal1", "Metal2", x + 0.5, y0 + 0.5)
-            riser(x + 0.5, y0 + 0.5, it[1])
+            y0 = YA - h if top else YU
+            d.device(tap, x, y0, w="1u", l=f"{h}u")
+            yl = YA - 0.5 if top else YU + 0.5
+            d.via("Metal1", "Metal2", x + 0.5, yl)
+            riser(x + 0.5, yl, it[1])
             x += 1.0 + GAP + 0.6
             continue
-        w, l, ng, g, s, dr = it
+        w, l, g, s, dr = it[:5]
+        ng = it[5] if len(it) > 5 else 1
         x += 0.6                                # gate landing left of the channel
-        pts = mosn(d, kind, x, y0, w, l, ng)
+        if ng == 1:
+            pts = mos1(d, kind, x, YA - w if top else YU, w, l, "top" if top else "bottom")
+        else:                                   # short fingers, gate and source joined below and above
+            pts = mosn(d, kind, x, YA - w / ng, w, l, ng)
         for (px, py), net in zip(pts, (g, s, dr)):
             riser(px, py, net)
         x += mos_width(l, ng) + GAP
-    return x
+    return x, h
 
 
 def inter(pattern, a, b, tap=None, every=4):
@@ -105,78 +94,50 @@ def inter(pattern, a, b, tap=None, every=4):
     return out
 
 
-ABBA = "ABBAABBAABBA"
-SINK = "ABBA" * 5 + "AB"                       # 11 units a side
-
-# PMOS row. Units: (w, l, ng, gate, source, drain)
-DUMMY = (4, 0.375, 1, "ts", "ts", "ts")        # shorted: dropped in LVS
+# Row P. Units: (w, l, gate, source, drain), one finger each unless a finger count follows.
+# The input pair, 2 x 16 um a side in ABBA between shorted dummies (dropped in LVS), in its own well at ts.
+DUMMY = (16, 0.375, "ts", "ts", "ts")
 pair = ([("tap", "ts"), DUMMY]
-        + inter("ABABBABA", (8, 0.375, 2, "g1", "ts", "f1"), (8, 0.375, 2, "g2", "ts", "f2"))
+        + inter("ABBA", (16, 0.375, "g1", "ts", "f1"), (16, 0.375, "g2", "ts", "f2"))
         + [DUMMY, ("tap", "ts")])
 x = 1.0
 x0_ts = x - 1.0
-x = row(YU, "pmos", pair, x, riser_down)
+x, hp = row("pmos", pair, x)
 x1_ts = x - GAP + 1.0
 x += 3.0                                       # well to well, ts against vdd
 x0_vdd = x - 1.0
-cas = inter(ABBA, (20, 0.5, 4, "vbpc", "s1", "on"), (20, 0.5, 4, "vbpc", "s2", "op"), "vdd", 2)
-pside = ([("tap", "vdd"), (50, 2, 10, "vbp", "vdd", "ts"), ("tap", "vdd"), ("strap", "vbp"), ("strap", "vdd")]
-         + cas[:8] + [("strap", "s1"), ("strap", "s2")] + cas[8:]
-         + [("tap", "vdd"), (2.5, 2, 1, "vbp", "vdd", "gb1"), (2.5, 2, 1, "vbp", "vdd", "gb2"),  # booster loads
+pside = ([("tap", "vdd")] + [(12.5, 2, "vbp", "vdd", "ts")] * 4 + [("tap", "vdd")]             # tail
+         + inter("ABBA", (15, 2, "vbp", "vdd", "s1"), (15, 2, "vbp", "vdd", "s2"))              # sources
+         + [("tap", "vdd")]
+         + inter("ABBA" * 4, (15, 0.5, "vbpc", "s1", "on"), (15, 0.5, "vbpc", "s2", "op"), "vdd")  # cascodes
+         + [("tap", "vdd"), (2.5, 2, "vbp", "vdd", "gb1"), (2.5, 2, "vbp", "vdd", "gb2"),    # booster loads
             ("tap", "vdd"),
-            (16, 0.3, 4, "chb", "op", "outp"), (16, 0.3, 4, "chb", "on", "outn"),    # output chopper TGs
-            ("tap", "vdd"), (16, 0.3, 4, "chxb", "op", "outn"), (16, 0.3, 4, "chxb", "on", "outp"),
+            (16, 0.3, "chb", "op", "outp"), (16, 0.3, "chb", "on", "outn"),                  # output chopper TGs
+            ("tap", "vdd"), (16, 0.3, "chxb", "op", "outn"), (16, 0.3, "chxb", "on", "outp"),
             ("tap", "vdd")])
-x = row(YU, "pmos", pside, x, riser_down)
+x, hq = row("pmos", pside, x)
 x1_vdd = x - GAP + 1.0
-for xa, xb in ((x0_ts, x1_ts), (x0_vdd, x1_vdd)):
-    d.rect("NWell", xa, YU - 1.2, xb, YU + 5.0 + 1.9)
+for xa, xb, h in ((x0_ts, x1_ts, hp), (x0_vdd, x1_vdd, hq)):
+    d.rect("NWell", xa, YU - 1.2, xb, YU + h + 1.0)
 xp_end = x
 
-# row Q: the PMOS sources over the cascodes, ABBA
-xq0 = straps[1][0] + 1.0
-qrow = ([("tap", "vdd")] + inter(ABBA, (5, 2, 1, "vbp", "vdd", "s1"), (5, 2, 1, "vbp", "vdd", "s2"), "vdd")
-        + [("tap", "vdd")])
-x = row(YQ, "pmos", qrow, xq0 + 1.0, riser_q)
-d.rect("NWell", xq0, YQ - 1.2, x - GAP + 1.0, YQ + 5.0 + 1.9)
-for xs, net in straps:
-    reach(xs, net, span_c)
-    reach(xs, net)
-    d.via("Metal3", "Metal4", xs, track_c[net])
-    d.via("Metal3", "Metal4", xs, track_y[net])
-    d.rect("Metal4", xs - 0.13, track_y[net] - 0.195, xs + 0.13, track_c[net] + 0.195)
-
-# row A: input chopper under the pair, the sinks' upper halves (ABBA between sides), folding cascodes,
-# boosters, output chopper NMOS
-# a tap between chopper switches: each g riser then has vss, not another switch's clock, beside it
-arow = [("tap", "vss"), (4, 0.3, 1, "ch", "inp", "g1"), ("tap", "vss"), (4, 0.3, 1, "ch", "inn", "g2"),
-        ("tap", "vss"), (4, 0.3, 1, "chx", "inp", "g2"), ("tap", "vss"), (4, 0.3, 1, "chx", "inn", "g1"),
+# Row A: input chopper under the pair with a vss tap between switches (each g riser then has vss, not
+# another switch's clock, beside it), the sinks' upper halves as six units a side in ABBA ABBA ABBA, their
+# lower halves as two five-finger units a side in ABBA, folding cascodes ABBA, boosters, output chopper NMOS.
+arow = [("tap", "vss"), (4, 0.3, "ch", "inp", "g1"), ("tap", "vss"), (4, 0.3, "ch", "inn", "g2"),
+        ("tap", "vss"), (4, 0.3, "chx", "inp", "g2"), ("tap", "vss"), (4, 0.3, "chx", "inn", "g1"),
         ("tap", "vss")]
-arow += inter(SINK, (5, 1, 1, "cmg", "m1", "f1"), (5, 1, 1, "cmg", "m2", "f2"), "vss")
+arow += inter("ABBA" * 3, (9.165, 1, "cmg", "m1", "f1"), (9.165, 1, "cmg", "m2", "f2"), "vss", 6) + [("tap", "vss")]
+arow += inter("ABBA", (13.75, 4, "cmg", "vss", "m1", 5), (13.75, 4, "cmg", "vss", "m2", 5), "vss", 2)
 arow += [("tap", "vss")]
-arow += inter(ABBA, (5, 0.5, 1, "gb1", "f1", "on"), (5, 0.5, 1, "gb2", "f2", "op"), "vss")
-arow += [("tap", "vss"), (3, 1, 1, "f1", "vss", "gb1"), (3, 1, 1, "f2", "vss", "gb2"),      # boosters
-         ("tap", "vss"),
-         (8, 0.3, 2, "ch", "op", "outp"), (8, 0.3, 2, "ch", "on", "outn"), ("tap", "vss"),
-         (8, 0.3, 2, "chx", "op", "outn"), (8, 0.3, 2, "chx", "on", "outp"), ("tap", "vss")]
-xa_end = row(0.0, "nmos", arow, 1.0, riser_up)
-
-# row B: the sinks' long lower halves
-brow = [("tap", "vss")] + inter(SINK, (2.5, 4, 1, "cmg", "vss", "m1"), (2.5, 4, 1, "cmg", "vss", "m2"), "vss", 3)
-brow += [("tap", "vss")]
-xb_end = row(YB, "nmos", brow, 1.0, riser_b)
-
-# channel B to channel A
-for k, net in enumerate(TRACKS_B):
-    xs = -1.0 - k
-    reach(xs, net, span_b)
-    reach(xs, net)
-    d.via("Metal3", "Metal4", xs, track_b[net])
-    d.via("Metal3", "Metal4", xs, track_y[net])
-    d.rect("Metal4", xs - 0.13, track_b[net] - 0.195, xs + 0.13, track_y[net] + 0.195)
+arow += inter("ABBA", (15, 0.5, "gb1", "f1", "on"), (15, 0.5, "gb2", "f2", "op")) + [("tap", "vss")]
+arow += [(3, 1, "f1", "vss", "gb1"), (3, 1, "f2", "vss", "gb2"), ("tap", "vss"),             # boosters
+         (8, 0.3, "ch", "op", "outp"), (8, 0.3, "ch", "on", "outn"), ("tap", "vss"),
+         (8, 0.3, "chx", "op", "outn"), (8, 0.3, "chx", "on", "outp"), ("tap", "vss")]
+xa_end, ha = row("nmos", arow, 1.0)
 
 # load capacitor beside the channel, top plate (TopMetal1) outp, bottom plate (Metal5) outn
-XR = max(xp_end, xa_end, xb_end)
+XR = max(xp_end, xa_end)
 XC, YC = XR + 6.0, track_y["vss"]
 d.device("cmim", XC, YC, w="14u", l="14u")
 xt, yt = XC - 2.5, YC + 11.0
@@ -204,9 +165,5 @@ for net, y in track_y.items():
     d.rect("Metal3", min(lo - 0.5, 0.0) if net in PORTS else lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
     if net in PORTS:
         d.pin("Metal3", net, 0.0, y - 0.2, 1.0, y + 0.2)
-for tracks, spans in ((track_b, span_b), (track_c, span_c)):
-    for net, y in tracks.items():
-        lo, hi = spans[net]
-        d.rect("Metal3", lo - 0.5, y - 0.2, hi + 0.5, y + 0.2)
 
 d.write("build/gds/ota1.gds")

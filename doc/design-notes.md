@@ -321,13 +321,49 @@ between the rows with TopMetal1 and Metal5 stubs, and a row of its 22 switches u
 about 180 um square (32,561 um^2), clean in the kit's DRC deck and matched in LVS (signoff run
 signoff/integ1.toml), and every row that uses sc1 runs on its extracted netlist. Extraction moved OTA1's
 UGF from 30.8 to 24.7 MHz at ss_hot (limit 20) and the noise bench's measured Cs1 path from 1.1 to
-1.3 to 1.4 pF (bottom-plate wiring and switch junctions; run C5). OTA1 (layout/ota1.py) is drawn as a first cut, 231 x 71 um: the input pair as eight two-finger
-units ABABBABA with a dummy at each end in its own well, the chopper switches under it with vss taps
-between them, sinks, sources and cascodes in ABBA units. It is DRC clean and matched in LVS by hand
-(07:40); on its extracted netlist ota1_ac read 61.97 to 67.28 dB, 29.6 to 38.7 MHz and 78.9 deg or more
-(hand runs, 07:29 to 07:33, sc1 on the schematic). It is not yet in the sign-off configurations, since its
-176 transistor instances (one a finger) would slow each whole-modulator run by about 40 %. integ1 is not
-drawn.
+1.3 to 1.4 pF (bottom-plate wiring and switch junctions; run C5). OTA1 (layout/ota1.py) was drawn first
+with one extracted transistor a finger (176 against the schematic's 29, about 40 % more time in each
+whole-modulator run), and is now redrawn in wide fingers (below); it is not yet in the sign-off
+configurations. integ1 is not drawn.
+
+**OTA1 redrawn in wide fingers (layout/ota1.py, 11:50 to 12:40).** Two rows about one channel of 33
+Metal3 tracks (the first cut's order): the NMOS hang from it with gate, source and drain contacted at
+their top, the PMOS stand on it contacted at their bottom, with full-height tap columns every few units
+(LU.a, LU.b). Input pair 2 x 16 um a side in ABBA between 16 um shorted dummies in its own ts well, the
+four input switches under it with vss taps between them, tail 4 x 12.5 um, sources 2 x 15 um a side ABBA,
+PMOS cascodes 8 x 15 um a side ABBA x 4, NMOS cascodes 2 x 15 um a side ABBA, sinks 6 x 9.17 um a side
+(ABBA x 3) over two five-finger units of 2.75 um a side (ABBA), boosters, loads and the output TGs single
+fingers; 241 x 70 um, 82 MOS instances extracted. The schematic's ng now equals the drawn fingers and
+its wire estimates are gone. Two model facts set the finger widths, from diode sweeps at fixed current
+density (signoff sim on scratch decks, 11:49 to 12:05):
+- The kit's PMOS need a steeply higher |Vgs| above 15 um a finger: at l = 0.5u, +4 mV at 15 um, +33 mV
+  at 20 um, +125 mV at 30 um against 5 um fingers (tt; l = 2u: +5, +17, +87 mV). The 30 um cascode
+  fingers first proposed would have pushed s1/s2 into the sources' triode region; no PMOS finger here
+  is wider than 16 um (the pair: +8 mV against its former 4 um fingers).
+- The NMOS carry smoothly more current per um as fingers widen (l = 1u: Vgs 40 mV lower at 27.5 um than at
+  5 um, tt). Sinks of 2 fingers a side (27.5 and 13.75 um, 58 instances in all) ran 25 to 52 % above
+  bias's vbn replica (5 and 2.5 um fingers), so the CMFB held cmg 42 to 49 mV under vbn, that is the
+  output common mode as far under vcm (ota1_ac on that layout, 11:53 to 11:56): the settle bench then read
+  0.151 % at tt (limit 0.1) and start_cm 16.4 mV (limit 10; 12:10), and the schematic with its common
+  mode 45 mV low lost 27 % of its ss_hot swing (123.6 to 89.6 mV). 6 over 10 fingers a side keep the
+  sinks within 6 mV of the replica; with the 3 to 4 % that the wider tail and source fingers lose, cmg sits
+  10 to 11 mV under the first cut's schematic (the new schematic, ng as drawn, reads the same cm_err).
+
+| bench, hand runs on build/scratch.toml (perf/speed.toml with ota1's layout and four benches), sc1 extracted | first cut's schematic, 11:56 to 12:31 | redrawn, extracted, 12:14 to 12:37 |
+|---|---|---|
+| ota1_ac ss_hot: gain, UGF, PM, cm_err | 63.17 dB, 24.68 MHz, 88.7 deg, -0.4 mV | 63.17 dB, 22.80 MHz, 87.6 deg, -11.6 mV |
+| ota1_ac ff_hot | 61.97 dB, 31.54 MHz, 84.0 deg, +2.3 mV | 62.31 dB, 28.97 MHz, 83.1 deg, -9.1 mV |
+| ota1_cm, worst of four corners | 93.2 deg (ff_hot) | 93.4 deg (ff_hot) |
+| noise ff_hot, 85 C: vin_uv, total_uv | 16.76, 16.91 uV | 16.21, 16.37 uV |
+| settle ss_cold, tt: error, start_cm | 0.0137 %, 2.9 mV; 0.0140 %, 0.4 mV | 0.0108 %, 6.4 mV; 0.0115 %, 1.3 mV |
+| settle ss_cold at icm -50 and +50 mV | | 0.0374 %, 0.0127 % |
+| settle ss_hot, ff_hot | 0.0152 %, 0.1 mV; 0.0950 %, 4.5 mV | 0.0070 %, 1.3 mV; 0.0850 %, 2.2 mV |
+
+The UGF falls by 7 to 8 % (wiring, and the tail's 3 % less current); every ota1 row holds. DRC: the kit's
+deck by hand in one thread (run_drc.py --mp=1 --no_density, main and maximal sets, LU.a included), no
+violation (12:34:01 to 12:34:39). LVS: signoff extract build/scratch.toml ota1, match (12:34:42); 82 MOS
+instances in build/extracted/ota1.spice (46 NMOS, 36 PMOS) against 176 before. Short of the 50 aimed
+at: fewer would take PMOS fingers past 16 um or sink fingers past the replica's density.
 
 ## Simulation time (design review R7, F6, C4)
 
