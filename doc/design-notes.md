@@ -363,7 +363,10 @@ The UGF falls by 7 to 8 % (wiring, and the tail's 3 % less current); every ota1 
 deck by hand in one thread (run_drc.py --mp=1 --no_density, main and maximal sets, LU.a included), no
 violation (12:34:01 to 12:34:39). LVS: signoff extract build/scratch.toml ota1, match (12:34:42); 82 MOS
 instances in build/extracted/ota1.spice (46 NMOS, 36 PMOS) against 176 before. Short of the 50 aimed
-at: fewer would take PMOS fingers past 16 um or sink fingers past the replica's density.
+at: fewer would take PMOS fingers past 16 um or sink fingers past the replica's density. The speed deck
+(30 cycles at tt, din = 0, one run on each circuit, the three at once at a load of 9 to 15, 12:37 to 12:49)
+took 15.6 s a cycle with OTA1 on the first cut's schematic, 17.5 s on this layout and 23.1 s on the first
+cut's layout, each at about 19,200 accepted points.
 
 ## Simulation time (design review R7, F6, C4)
 
