@@ -10,10 +10,11 @@ first integrator's OTA is chopper-stabilised at fs/2, which moves its offset and
 sinc3 has a zero.
 
 The whole modulator runs at transistor level at every corner and mismatch sample its rows name. The
-first integrator's switch and capacitor array (sc1) is drawn, and every row that uses it runs on its
-extracted netlist; OTA1 is drawn as a first cut and checked by hand, and the rest is simulated as
-schematics with estimated wire loads. The real-number model, the decimator and the drawn integ1 come
-next; what is unmet or not built yet is listed in `signoff/pending` and in the table below.
+first integrator is drawn (layout/integ1.py joining the drawn sc1, ota1 and sccmfb): DRC clean and
+matched in LVS in the integ1 configuration, and every row that uses sc1 or ota1 runs on their extracted
+netlists; the other blocks are simulated as schematics with estimated wire loads. The real-number model
+and the decimator come next; what is unmet or not built yet is listed in `signoff/pending` and in the
+table below.
 
 ## Block diagram
 
@@ -135,7 +136,8 @@ the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/
 - `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
   ota2_cm, settle, offset, noise, comp, switch, speed), their shared fixtures and the post-scripts of the
   dc and loop decks.
-- `layout/`: klayout.db scripts of the drawn cells (sc1, ota1), their primitives and the PNG renderer.
+- `layout/`: klayout.db scripts of the drawn cells (sc1, ota1, sccmfb and integ1, which joins them), their
+  primitives and the PNG renderer.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
   copies of the specification's) and `pending`.
 - `perf/`: the configurations of the speed and crossings benchmarks (not run by CI).

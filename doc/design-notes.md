@@ -475,13 +475,17 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
 
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
-- The stalls at reltol 1e-3 (failure 21) and the speed bar (Simulation time).
-- OTA1's extracted netlist in the sign-off configurations: the fingers as separate instances would make
-  every whole-modulator run about 40 % slower; drawn with shared diffusion they would not.
-- integ1's LVS reference: the wire estimates of ota1.sp and sccmfb.sp fail the lvs check on the drawn
-  integ1 (Layout).
-- offset_mismatch and the planted offset fault (pending): a clean ss_cold sample stalls at reltol 1e-3
-  (failure 21), so the row is void as judged and the fault cannot be judged. The fault's reruns stalled
-  in about one sample in three in a helper's runs at ten times the width; at five times, with sc1
-  extracted, four of four ran through and read 10.6 to 12.0 mV (signoff sim offset on a patched copy,
-  07:57 to 08:04).
+- The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles) and
+  the speed bar (Simulation time, attempt 3): a leaner clock generator is the next step, since the time is
+  the PSP model's evaluations and the clock generator holds 136 of the 344 instances.
+- integ1_settling is met on the extracted integ1 but pending: its fixture's other blocks (bias, clkgen,
+  inv, dacdrv, the adder, integ2's cells) are not drawn, and a row holds on the drawn netlists of every
+  block its bench uses.
+- sccmfb is drawn inside integ1 only: it is one parametric schematic for two sizes (integ1's and
+  integ2's), so it has no layout key of its own and runs as a schematic in the filterforward
+  configuration.
+- The offset and settle decks run at reltol 1e-3, and whether a mismatch sample stalls there (failure
+  21) is decided by the exact netlist: the 30 ss_cold offset samples ran through with the shorter deck on
+  the circuit before OTA1's redrawn layout (signoff sim, 11:46 to 12:27), the settle samples in C5 and,
+  samples 1 to 6, in a rehearsal of commit 776772f (12:36 to 12:51, stopped for the redrawn OTA1).
+- ota1_cm and ota2_cm repeat Tian's loop break and servo side by side (a shared include would serve both).
