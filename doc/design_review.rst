@@ -26,44 +26,46 @@ Review of the architecture
      - rst ties the OTA inputs to vcmi and the outputs to vcm and presets the CMFB control node; Ci keeps
        vcm - vcmi.
      - Rows offset_start_cm and settle_start_cm (input common mode against vcmi when each window opens,
-       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 4.5 mV (ff_hot); settle_start_cm 4.5 mV (ff_hot); offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending; settling_mismatch 0.0153 % worst of 30.
+       every corner), offset_mismatch and settling_mismatch. Result: offset_start_cm 6.40 mV and settle_start_cm 6.40 mV (ss_cold); offset_mismatch 0.956 mV and settling_mismatch 0.0576 % worst of 30 (run C6).
    * - R2
      - A .noise reading over 10 kHz misses the sampled noise it must estimate.
      - serious
      - Each phase's static network integrated far past its bandwidth, summed, divided by OSR; the bench
        refuses an estimate below 4kT/(Cs1 OSR).
      - Row noise (benches/noise.sp prints its floor and parts). The model's noise-only run waits for the
-       model. Result: noise 16.8 uV worst (ff_hot, run S2).
+       model. Result: noise 16.2 uV worst (ff_hot, run C6).
    * - R3
      - The offset budget counted one device, not the amplifier: about 3.7 mV sigma.
      - serious
      - Per-device budget with the pair and gm-weighted loads; pair, sinks and sources sized for sigma
        under 2 mV.
-     - Row offset_mismatch (30 samples, ss_cold). Result: offset_mismatch unmet as judged: sample 11 of 30 stops in the solver at reltol 1e-3 (run C5), the other 29 read 0.50 to 0.82 mV; listed in signoff/pending.
+     - Row offset_mismatch (30 samples, ss_cold). Result: 0.956 mV worst (sample 18, run C6).
    * - R4
      - The offset bench had no zero-DAC state, so 8 mV read as 0.2 to 0.4 mV.
      - serious
      - D forced 1,0,1,0 over 16 cycles; k1 measured in the same run.
-     - Row offset_mismatch and the planted offset fault (a width typo on one Cs1 top-plate switch, outside the
-       chopper). Result: the fault read 10.6 to 12.0 mV in four ss_cold runs of a patched copy (07:57 to 08:04); the faults check cannot judge it while offset_mismatch fails without the fault (pending).
+     - Rows offset_mismatch and offset_corners, and the planted offset fault (a width typo on one Cs1
+       top-plate switch, outside the chopper), judged on offset_corners. Result: the fault read 10.48 mV
+       at ss_cold without mismatch on a patched copy (12:00); offset_corners 1.73 mV clean (ff_hot, C6).
    * - R5
      - The second integrator clipped before -2 dBFS at 1.08 V with k2 = 0.5.
      - serious
      - k2 = 0.25 and an adder of 1 : 8 : 16; OTA2 swing target 0.2 V per side.
-     - Row ota2_swing (every corner); no_overload waits for the model. Result: ota2_swing 222.4 mV (ss_hot).
+     - Row ota2_swing (every corner); no_overload waits for the model. Result: ota2_swing 222.4 mV (ss_hot, C6).
    * - R6
      - The comparator's deadline was p2, not p2d; a 1 mV decision in the gap was doubtful.
      - serious
      - Decision budget half the gap for 1 mV; StrongARM pair L = 0.5 um.
      - Rows comp_deadline, comp_decision, comp_errors (every corner), dc_decisions and loop_decisions on
-       the whole modulator. Result: margin 0.86 ns (ss_cold); decision 0.96 ns; no comparator error at any corner (run C5); dc_decisions 0 of 572 (run S1, tt);
-       loop_decisions 0 at every corner (run P).
+       the whole modulator. Result: margin 0.862 ns (ss_cold); decision 0.96 ns; no comparator error at any corner;
+       dc_decisions 0 of 587 (tt); loop_decisions 0 at every corner (all run C6).
    * - R7
      - The CI budget left out the agreement runs.
      - serious
      - Counted; the speed benchmark (make speed) and the CI time are recorded in the design notes.
-     - Design notes, Simulation time: a 210-cycle dc run takes about 57 min among parallel runs at reltol
-       1e-4; the CI run C5 took more than 90 min. The agreement runs are not built (the model's issue).
+     - Design notes, Simulation time: a 210-cycle dc run takes about 72 min among parallel runs at reltol
+       1e-4; the CI run C6 took 109 min (about 98 min with the adder fault on the adder bench).
+       The agreement runs are not built (the model's issue).
    * - R8
      - The data-valid flag has two input samples of slack.
      - serious
@@ -86,13 +88,13 @@ Second review of the plan
      - The input common mode moves OTA1's input common mode one for one.
      - serious
      - The allowed input common mode is stated (vcm +- 50 mV, balanced drive).
-     - Row settling_input_cm at both edges, ss_cold. Result: 0.0144 % (ss_cold, vcm + 50 mV, run C5).
+     - Row settling_input_cm at both edges, ss_cold. Result: 0.0374 % (ss_cold, vcm - 50 mV, run C6).
    * - 2
      - The CMFB loop was checked in one phase only.
      - serious
      - The CM bench breaks the loop in each phase with its own network.
-     - Rows ota1_cmfb_pm and ota2_cmfb_pm (smaller margin of both phases). Result: ota1_cmfb_pm 93.2 deg (ff_hot);
-       ota2_cmfb_pm 91.9 deg (tt).
+     - Rows ota1_cmfb_pm and ota2_cmfb_pm (smaller margin of both phases). Result: ota1_cmfb_pm 93.4 deg (ff_hot);
+       ota2_cmfb_pm 91.9 deg (tt), run C6.
 
 Review of the first cut and of the changed plan
 -----------------------------------------------
@@ -112,13 +114,13 @@ Review of the first cut and of the changed plan
      - serious
      - OTA1 chopper-stabilised at fs/2; the noise bench prints the flicker that reaches the input and
        the total.
-     - Project row noise_total (23 uV at 85 C, every corner). Result: noise_total 16.9 uV (ff_hot, run S2). Fixed: the
+     - Project row noise_total (23 uV at 85 C, every corner). Result: noise_total 16.4 uV (ff_hot, run C6). Fixed: the
        flicker that reaches the input falls from about 35 uV to 2.2 to 2.8 uV (1.9 to 2.4 uV with sc1 on its schematic).
    * - F2
      - OTA2's sinks carried less than its tail, so its fold node overloaded at each p2d step.
      - serious
      - Each OTA2 sink carries more than the whole tail.
-     - Rows ota2_pm, ota2_cmfb_pm, ota2_swing. Result: ota2_pm 86.7 deg (ff_hot) and ota2_swing 222.4 mV (ss_hot), run C5. Fixed: the fold nodes
+     - Rows ota2_pm, ota2_cmfb_pm, ota2_swing. Result: ota2_pm 86.7 deg (ff_hot) and ota2_swing 222.4 mV (ss_hot), run C6. Fixed: the fold nodes
        move 19 mV at a p2d step (152 mV before). The dc deck still stalls at reltol 1e-3 from another
        cause (design notes, failure 21).
    * - F3
@@ -127,8 +129,10 @@ Review of the first cut and of the changed plan
      - serious
      - A loop bench fits k1, k2 and the adder's ratios from the whole modulator's states.
      - Project rows loop_k1, loop_k2, loop_w1, loop_w2, loop_decisions (every corner); the planted
-       fault with C2's bottom-plate switch on x1. Result: loop_k1 0.31 %, loop_k2 0.68 %, loop_w1 and loop_w2 under 0.003 % (four corners, run P);
-       loop_decisions 0 at every corner (run P); the adder fault read loop_w2 100 % at every corner (helper runs).
+       fault with C2's bottom-plate switch on x1, judged on the project rows adder_w1 and adder_w2 (the
+       adder bench). Result: loop_k1 0.31 %, loop_k2 0.67 %, loop_w1 and loop_w2 under 0.002 %,
+       loop_decisions 0 at every corner (run C6); adder_w1 0.12 % and adder_w2 0.14 % (ss_cold, run A);
+       the adder fault read adder_w2 100 % at every corner (run A, patched copy) and loop_w2 100 % before.
    * - F4
      - The benches drove the circuit from ideal sources, and the decision path was judged at tt only.
      - serious
@@ -140,25 +144,26 @@ Review of the first cut and of the changed plan
      - OTA1 ran past half gain in ordinary operation at ss_hot (127 mV per side).
      - serious
      - OTA1 swing at least 0.2 V per side at every corner.
-     - Project row ota1_swing. Result: ota1_swing 123.6 mV (ss_hot), run C5. Still open after three recorded attempts
+     - Project row ota1_swing. Result: ota1_swing 125.3 mV (ss_hot), run C6. Still open after three recorded attempts
        (design notes, failure 18); listed in signoff/pending.
    * - F6
      - A 230-cycle run took 24 to 40 min; the agreement runs would not fit.
      - serious
      - Stalls removed at their cause, reltol 1e-3, a shorter start-up window; make speed records it.
-     - Design notes, Simulation time. Still open: the runs stall at reltol 1e-3 and a dc run takes about
-       57 min; listed in signoff/pending (speed-bar).
+     - Design notes, Simulation time (attempt 3: solver settings and a profile; 74 % of the time is
+       the PSP model). Still open: the runs stall at reltol 1e-3 and a dc run takes about 72 min;
+       listed in signoff/pending (speed-bar).
    * - C1
      - A divide-by-two of ck swaps the chopper inside a phase.
      - serious
      - The divider is clocked by p2 falling and held by rst with ch high.
-     - Loop rows and settling at every corner. Result: settling 0.095 % (ff_hot, integration phase, run C5; thin margin). Fixed (failure 17: the first
+     - Loop rows and settling at every corner. Result: settling 0.085 % (ff_hot, integration phase, run C6). Fixed (failure 17: the first
        divider toggled twice; failure 23: its latch needed state capacitors for the solver).
    * - C2
      - A load capacitor inside the output chopper is reversed at each swap.
      - serious
      - Load and CMFB sense capacitors across x1, outside the switches; output TGs at most 2 kOhm.
-     - Row ota1_pm in both chopper states. Result: ota1_pm 84.0 deg (ff_hot); ota1_ugf 24.7 MHz (ss_hot); ota1_gain 62.0 dB (ff_hot), run C5. Fixed.
+     - Row ota1_pm in both chopper states. Result: ota1_pm 83.1 deg (ff_hot); ota1_ugf 22.8 MHz (ss_hot); ota1_gain 62.3 dB (ff_hot), run C6, ota1 extracted. Fixed.
    * - C3
      - A constant-input loop bench cannot fit the adder's weights.
      - serious
@@ -169,24 +174,19 @@ Review of the first cut and of the changed plan
      - 8 minutes a run did not follow from the profile.
      - serious
      - The bar is 10 min a run with eight at once, measured by make speed.
-     - Design notes, Simulation time. Still open (speed-bar in signoff/pending).
+     - Design notes, Simulation time. Still open after three recorded attempts (speed-bar in signoff/pending).
 
 Runs
 ----
 
-All on 2026-12-21 on this project's 8-core machine.
+All on 2026-12-21 on this project's 8-core machine. The view is sc1 and ota1 extracted, the other blocks
+on their schematics, unless a result says otherwise.
 
-C5
-  ``bash .ci/run`` on a clean clone of commit e384371 with an empty HOME, started 08:06. It had not
-  finished when these documents were written (its dc runs take about an hour among the other runs);
-  the figures marked C5 are read from its run logs.
-S1
-  ``signoff sim`` of the dc bench at tt, three inputs at once, 07:02 to 07:59, on the chopped circuit
-  before sc1 was extracted.
-S2
-  ``signoff sim`` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
-  08:00, on the circuit of C5.
-P
-  ``signoff sim`` of the loop bench at the four corners, 09:04 to 09:26, on the circuit of C5.
+C6
+  ``bash .ci/run`` on a clean clone of commit 616442c with an empty HOME, 12:51 to 14:40: SIGNOFF
+  OPEN for both configurations.
+A
+  ``signoff sim`` of the adder bench at the four corners, 14:02 to 14:12, on the circuit of C6, and on a
+  copy with the adder fault patched in.
 Helper runs
-  The helpers' runs on the same cells before the merge, named with their times in the design notes.
+  The helpers' runs before their merges, named with their times in the design notes.

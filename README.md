@@ -37,62 +37,61 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 
 ## Results
 
-Worst figures over the corners and samples each row names. Views: "schematic" means the cells' schematics
-with estimated wire loads and sc1 on its extracted layout; "extracted" means OTA1 on its extracted layout
-too. Runs, on 2026-12-21 on this project's 8-core machine:
-- C5: `bash .ci/run` on a clean clone of commit e384371 with an empty HOME, started 08:06; the figures
-  below marked C5 are read from its run logs. It had not finished when this README was written: its three
-  dc runs take about an hour among the others, and the run as a whole more than 90 min while other
-  simulations shared the machine, so its verdict is not stated here.
-- S1: `signoff sim` of the dc bench at tt, the three inputs at once, 07:02 to 07:59, on the chopped
-  circuit before sc1 was extracted and before the clock generator's latch capacitors (failure 23).
-- S2: `signoff sim` of ota1_ac, ota1_cm, noise, ota2, ota2_cm and switch at the four corners, 07:55 to
-  08:00, on the circuit of C5.
-- H: helpers' runs on the same circuit before the merge (sc1 on its schematic), named in the design notes.
-- P: `signoff sim` of the loop bench at the four corners, 09:04 to 09:26, on the circuit of C5.
-- X: OTA1 on its extracted layout, hand runs 07:29 to 07:33 (sc1 on its schematic).
+Worst figures over the corners and samples each row names. View: the first integrator's sc1 and ota1
+on their extracted layouts (capacitance), every other block on its schematic with estimated wire loads;
+"extracted integ1" is the whole drawn integrator. Runs, on 2026-12-21 on this project's 8-core machine:
+- C6: `bash .ci/run` on a clean clone of commit 616442c with an empty HOME, 12:51 to 14:40
+  (see "CI time" below): SIGNOFF OPEN for both configurations; the figures marked C6 are its report's.
+- A: `signoff sim` of the adder bench at the four corners, 14:02 to 14:12, on commit 62f09ad (the
+  adder bench joined after C6 had started; the circuit is C6's).
 
 | row | limit | worst | where | run, view | status |
 |---|---|---|---|---|---|
-| dc_error | at most 1 % of full scale | 0.12 % (means -0.5012, -0.0004, +0.5002) | tt, din -0.5 | C5, schematic (S1: 0.06 %) | met |
-| dc_decisions (project, R6) | at most 0 | 0 wrong of 589 judged | tt, all three inputs | C5, schematic | met |
-| power | at most 350 uW | 246.1 uW | tt | C5, schematic | met |
-| ota1_gain | at least 55 dB | 61.97 dB | ff_hot | C5, schematic; X 61.97 dB extracted | met |
-| ota1_ugf | at least 20 MHz | 24.68 MHz | ss_hot | C5, schematic; X 29.6 MHz extracted (sc1 on its schematic) | met |
-| ota1_pm | at least 60 deg | 83.95 deg | ff_hot | C5, schematic; X 78.9 deg extracted | met |
-| ota1_cmfb_pm (both phases and chopper states) | at least 45 deg | 93.19 deg | ff_hot | C5, schematic | met |
-| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | C5, schematic | met |
-| ota2_cmfb_pm (both phases) | at least 45 deg | 91.91 deg | tt | C5, schematic | met |
-| settling | at most 0.1 % | 0.095 % (integration phase; 0.011 % at the sampling phase's end) | ff_hot | C5, schematic | met, thin margin |
-| settling_mismatch | at most 0.1 % | 0.0153 % | ss_cold, sample 26 of 30 | C5, schematic | met |
-| offset_mismatch | at most 8 mV | sample 11 void: the solver stalls at 14.07 us (design notes, failure 21); 0.82 mV worst of the other 29 | ss_cold, sample 26 | C5, schematic | **unmet as judged** (pending) |
-| noise (85 C) | at most 25 uV | 16.76 uV | ff_hot | C5 and S2, schematic | met |
-| noise_total (project, F1) | at most 23 uV | 16.91 uV (flicker residual 2.2 to 2.8 uV) | ff_hot | C5 and S2, schematic | met |
-| settle_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
-| offset_start_cm (project, R1) | at most 10 mV | 4.48 mV | ff_hot | C5, schematic | met |
-| settling_input_cm (project) | at most 0.1 % | 0.0144 % | ss_cold, vcm + 50 mV | C5, schematic | met |
-| ota1_swing (project, F5) | at least 200 mV per side | 123.6 mV | ss_hot | C5, schematic | **missed** (pending after three recorded attempts) |
-| ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C5, schematic | met |
-| loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | 0.68 % (k2); k1 0.31 %, w1 and w2 under 0.003 % | ff_hot (k2), tt (k1) | P, schematic | met |
-| loop_decisions (project, F4) | at most 0 | 0 | all four corners | P, schematic | met |
-| comp_deadline (project, R6) | at least 0 ns | 0.86 ns | ss_cold | C5, schematic | met |
-| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | C5, schematic | met |
-| comp_errors (project) | at most 0 | 0 | all four corners | C5, schematic | met |
-| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | S2, extracted sc1 | met |
-| integ1_settling (integ1) | at most 0.1 % | - | - | integ1 not drawn | pending |
+| dc_error | at most 1 % of full scale | 0.10 % (means -0.501, -0.0006, +0.500) | tt, din -0.5 | C6 | met |
+| dc_decisions (project, R6) | at most 0 | 0 wrong of 587 judged | tt, all three inputs | C6 | met |
+| power | at most 350 uW | 240.9 uW | tt | C6 | met |
+| ota1_gain | at least 55 dB | 62.31 dB | ff_hot | C6 | met |
+| ota1_ugf | at least 20 MHz | 22.80 MHz | ss_hot | C6 | met |
+| ota1_pm | at least 60 deg | 83.09 deg | ff_hot | C6 | met |
+| ota1_cmfb_pm (both phases and chopper states) | at least 45 deg | 93.41 deg | ff_hot | C6 | met |
+| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | C6 | met |
+| ota2_cmfb_pm (both phases) | at least 45 deg | 91.87 deg | tt | C6 | met |
+| settling | at most 0.1 % | 0.0850 % (integration phase) | ff_hot | C6 | met |
+| settling_mismatch | at most 0.1 % | 0.0576 % | ss_cold, sample 26 of 30 | C6 | met |
+| offset_mismatch | at most 8 mV | 0.956 mV | ss_cold, sample 18 of 30 | C6 | met |
+| noise (85 C) | at most 25 uV | 16.21 uV | ff_hot | C6 | met |
+| noise_total (project, F1) | at most 23 uV | 16.37 uV | ff_hot | C6 | met |
+| settle_start_cm (project, R1) | at most 10 mV | 6.40 mV | ss_cold | C6 | met |
+| offset_start_cm (project, R1) | at most 10 mV | 6.40 mV | ss_cold | C6 | met |
+| offset_corners (project) | at most 8 mV | 1.73 mV | ff_hot | C6 | met |
+| settling_input_cm (project) | at most 0.1 % | 0.0374 % | ss_cold, vcm - 50 mV | C6 | met |
+| ota1_swing (project, F5) | at least 200 mV per side | 125.3 mV (191.0 mV at ss_cold) | ss_hot | C6 | **missed** (pending after three recorded attempts) |
+| ota2_swing (project, R5) | at least 200 mV per side | 222.4 mV | ss_hot | C6 | met |
+| loop_k1, loop_k2, loop_w1, loop_w2 (project, F3) | at most 5 % each | k2 0.67 %; k1 0.31 %, w1 and w2 under 0.002 % | ff_hot (k2), tt (k1) | C6 | met |
+| loop_decisions (project, F4) | at most 0 | 0 | all four corners | C6 | met |
+| adder_w1, adder_w2 (project, F3) | at most 5 % each | 0.119 %, 0.142 % | ss_cold | A | met |
+| comp_deadline (project, R6) | at least 0 ns | 0.862 ns | ss_cold | C6 | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | C6 | met |
+| comp_errors (project) | at most 0 | 0 | all four corners | C6 | met |
+| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | C6 | met |
+| integ1_settling (integ1) | at most 0.1 % | 0.0840 % | ff_hot | C6, extracted integ1 | met on the extracted integ1, pending: the fixture's other blocks are not drawn |
+| integ1 drc, lvs (integ1) | zero errors, a match | 0 errors, matched (sc1, ota1, integ1) | | C6 | met |
 | model_agreement, dc_error_corners, sndr | | - | - | not built (the model's issue) | pending |
 | decimator, decimator_reset, decimator_setup_slack, decimator_hold_slack, decimator_violations | | - | - | not built (the decimator's issue) | pending |
 | sndr_typical, no_overload (stretch) | | - | - | not built | pending |
 
-Other figures: the chopped flicker that reaches the input is 2.2 to 2.8 uV in C5, against 34.7 to 35.6 uV
-unchopped (H); OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a clock gap
-of 5.7 to 9.1 ns (4.2 ns at ff, 1.32 V, -40 C, outside CI). The planted faults: the offset fault (a width
-typo on one Cs1 top-plate switch, in the schematic and the layout script) read 10.6 to 12.0 mV at ss_cold
-(hand run on a patched copy, four runs, 07:57 to 08:04), but the faults check cannot judge it while
-offset_mismatch fails without it (pending), the adder fault (C2's bottom plate on x1) read
-loop_w2 100 % at every corner (H), and the layout fault (a lane-table slip joining Cs1's top plates)
-failed LVS (signoff run signoff/integ1.toml, 08:46). The corners at their crossings are in the design
-notes; only ota1_swing misses there too.
+Other figures: OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a
+clock gap of 5.7 to 9.1 ns (C6). The planted faults: the offset fault (a width typo on one Cs1 top-plate
+switch, in the schematic and the layout script) read 10.48 mV at ss_cold without mismatch (signoff sim
+offset on a patched copy, 12:00) and is judged on offset_corners; the adder fault (C2's bottom plate on
+x1) read adder_w2 100 % at every corner (A, on a patched copy) and loop_w2 100 % before; the layout fault
+(a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6). The corners at
+their crossings are in the design notes; only ota1_swing misses there too.
+
+CI time: C6 took 109 min on this machine's 8 cores (its spec stage 90 min, its faults 15 min, most
+of that the planted adder fault's four 48-cycle loop runs); with that fault judged on the adder bench
+(commit 62f09ad) the same run comes to about 98 min, an estimate from C6's timings. Each 210-cycle dc run takes about 72 min at reltol 1e-4 among the
+others; the speed bar is listed in signoff/pending.
 
 ## Signal interface
 
@@ -134,8 +133,8 @@ the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/
 - `cells/`: one block a file, hand-written SPICE subcircuits (leaves: bias, ota1, ota2, sccmfb, tg, swn,
   inv, sc1, sc2, adder, strongarm, srlatch, clkgen, dacdrv; levels above: integ1, integ2, filterforward).
 - `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
-  ota2_cm, settle, offset, noise, comp, switch, speed), their shared fixtures and the post-scripts of the
-  dc and loop decks.
+  ota2_cm, settle, offset, noise, comp, adder, switch, speed), their shared fixtures and the post-scripts
+  of the dc and loop decks.
 - `layout/`: klayout.db scripts of the drawn cells (sc1, ota1, sccmfb and integ1, which joins them), their
   primitives and the PNG renderer.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal

@@ -451,6 +451,15 @@ after their last measured phase end (run A after 9.6 cycles instead of 21), and 
 is judged on the project row offset_corners (four runs, no mismatch) instead of the 30 samples of
 offset_mismatch.
 
+The clean-clone CI run C6 (commit 616442c, OTA1 extracted, 12:51 to 14:40, 109 min) on this machine's 8
+cores: each dc run about 72 min at reltol 1e-4 (OTA1's 82 extracted instances against 29 cost about
+12 %), each settle sample 3.3 to 4.3 min and each offset sample about 4.5 min, five or six at once while
+the dc runs held three cores; the settle and offset samples ended about 14:04, the loop runs (20 min
+each) at 14:23, and the faults took the last 15 min, most of it the planted adder fault's four loop runs. The adder fault is now
+judged on the adder bench (four runs of about 3 min), which brings the same run to about 98 min, from
+C6's timings. That is more than twice the issue's 45 min (ci-time in signoff/pending); on 2 cores the
+same work (about 740 core-minutes) would take about 6 h.
+
 ## Corners at their crossings
 
 `make crossings` (perf/crossings.toml, sc1 extracted) ran each block's shortest bench once at nine
@@ -485,7 +494,6 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
   integ2's), so it has no layout key of its own and runs as a schematic in the filterforward
   configuration.
 - The offset and settle decks run at reltol 1e-3, and whether a mismatch sample stalls there (failure
-  21) is decided by the exact netlist: the 30 ss_cold offset samples ran through with the shorter deck on
-  the circuit before OTA1's redrawn layout (signoff sim, 11:46 to 12:27), the settle samples in C5 and,
-  samples 1 to 6, in a rehearsal of commit 776772f (12:36 to 12:51, stopped for the redrawn OTA1).
+  21) is decided by the exact netlist: all 30 ss_cold samples of each ran through in C6, on this
+  circuit; a change to any block in their fixture can move a stall into a sample.
 - ota1_cm and ota2_cm repeat Tian's loop break and servo side by side (a shared include would serve both).
