@@ -64,7 +64,7 @@ Review of the architecture
      - serious
      - Counted; the speed benchmark (make speed) and the CI time are recorded in the design notes.
      - Design notes, Simulation time: a 210-cycle dc run takes about 72 min among parallel runs at reltol
-       1e-4; the CI run C6 took 109 min (about 98 min with the adder fault on the adder bench).
+       1e-4; the CI run C6 took 109 min, and C7 (the adder fault on the adder bench) 80 min.
        The agreement runs are not built (the model's issue).
    * - R8
      - The data-valid flag has two input samples of slack.

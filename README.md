@@ -89,8 +89,10 @@ x1) read adder_w2 100 % at every corner (A, on a patched copy) and loop_w2 100 %
 their crossings are in the design notes; only ota1_swing misses there too.
 
 CI time: C6 took 109 min on this machine's 8 cores (its spec stage 90 min, its faults 15 min, most
-of that the planted adder fault's four 48-cycle loop runs); with that fault judged on the adder bench
-(commit 62f09ad) the same run comes to about 98 min, an estimate from C6's timings. Each 210-cycle dc run takes about 72 min at reltol 1e-4 among the
+of that the planted adder fault's four 48-cycle loop runs, while other work shared the machine). C7,
+`bash .ci/run` on a clean clone of commit 97c6e6d with an empty HOME (14:40 to 16:01, the machine
+otherwise idle), took 80 min and gave SIGNOFF OPEN for both configurations, with the same figures as
+C6 and the adder rows of run A; its faults took 4 min. Each 210-cycle dc run takes about 72 min at reltol 1e-4 among the
 others; the speed bar is listed in signoff/pending.
 
 ## Signal interface

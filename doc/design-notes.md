@@ -456,8 +456,9 @@ cores: each dc run about 72 min at reltol 1e-4 (OTA1's 82 extracted instances ag
 12 %), each settle sample 3.3 to 4.3 min and each offset sample about 4.5 min, five or six at once while
 the dc runs held three cores; the settle and offset samples ended about 14:04, the loop runs (20 min
 each) at 14:23, and the faults took the last 15 min, most of it the planted adder fault's four loop runs. The adder fault is now
-judged on the adder bench (four runs of about 3 min), which brings the same run to about 98 min, from
-C6's timings. That is more than twice the issue's 45 min (ci-time in signoff/pending); on 2 cores the
+judged on the adder bench (four runs of about 3 min), and the clean-clone run C7 of commit 97c6e6d (14:40 to 16:01, the machine otherwise
+idle) took 80 min, faults 4 min, SIGNOFF OPEN for both configurations. That is nearly twice the
+issue's 45 min (ci-time in signoff/pending); on 2 cores the
 same work (about 740 core-minutes) would take about 6 h.
 
 ## Corners at their crossings
