@@ -185,6 +185,9 @@ on their schematics, unless a result says otherwise.
 C6
   ``bash .ci/run`` on a clean clone of commit 616442c with an empty HOME, 12:51 to 14:40: SIGNOFF
   OPEN for both configurations.
+C7
+  ``bash .ci/run`` on a clean clone of commit 97c6e6d with an empty HOME, 14:40 to 16:01: SIGNOFF OPEN
+  for both configurations in 80 min, the same figures as C6, and the adder rows as run A.
 A
   ``signoff sim`` of the adder bench at the four corners, 14:02 to 14:12, on the circuit of C6, and on a
   copy with the adder fault patched in.
