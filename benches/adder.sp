@@ -14,13 +14,7 @@ Vdda vdda 0 {vdd}
 Vcm cms 0 {vcm}
 Rcm cms vcm 50
 
-* Clock and reset: ck high (phase 1) first, rst low a quarter period into cycle 1
-Vck cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
-Rck cks ck 50
-Vrst rsts 0 PWL(0 {vdd} {1.25/fclk} {vdd} {1.25/fclk+1n} 0)
-Rrst rsts rst 1k
-Xcg ck rst p1 p1b p1d p1db p2 p2b p2d p2db cmpclk ch chb chx chxb vddc 0 clkgen
-.include phase_loads.sp
+.include clock_fixture.sp
 
 * Adder inputs: each steps up a quarter period before its cycle (in phase 2) and back a period later; u
 * through 100 Ohm as at the input pins, x1 and x2 through 2 kOhm with 0.5 pF to vss (an OTA's
