@@ -498,3 +498,8 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
   21) is decided by the exact netlist: all 30 ss_cold samples of each ran through in C6, on this
   circuit; a change to any block in their fixture can move a stall into a sample.
 - ota1_cm and ota2_cm repeat Tian's loop break and servo side by side (a shared include would serve both).
+- layout/sccmfb.py's short_mos and kit.py's mos1 (two helpers, drawn at the same time) both draw a
+  single-finger MOS with its contacts at one end; one primitive in kit.py would serve both, after which
+  sccmfb and integ1 need their DRC, LVS and settle runs again.
+- The settle deck sets run A's stop through .csparam and runs B and C's in its control block; one way
+  would do.
