@@ -129,6 +129,9 @@ foreach st 0 1
   let a = v(outp,outn)/v(inp,inn)
   let adb = db(a)
   let aph = 180/pi*cph(a)
+  * the response for the datasheet's plot
+  set response = ota1_ac_{$st}.txt
+  wrdata $response adb aph
   meas ac g10 find adb at=10
   meas ac ugf when adb=0 cross=1
   meas ac phu find aph when adb=0 cross=1

@@ -461,6 +461,35 @@ idle) took 80 min, faults 4 min, SIGNOFF OPEN for both configurations. That is n
 issue's 45 min (ci-time in signoff/pending); on 2 cores the
 same work (about 740 core-minutes) would take about 6 h.
 
+### Attempt 4: looser truncation tolerances
+
+Most accepted points at reltol 1e-4 are set by the truncation test on small charges, where ngspice's
+tolerance is reltol times the larger of the charge and chgtol (10 fC). Scratch copies of the speed deck,
+12.5 cycles at tt, din = -0.5, five at once (signoff sim on a scratch configuration, 17:20 to 17:27),
+compared with copy a at the ck edges:
+
+| copy | settings | analysis time | points (accepted / rejected) | states against a |
+|---|---|---|---|---|
+| a | reltol 1e-4 (the dc deck's) | 161 s | 7781 / 3235 | |
+| b | a with chgtol = 1e-13 | 96 s | 3406 / 1203 | bits equal, x1 and x2 within 0.04 mV |
+| d | a with trtol = 20 | 117 s | 5285 / 2062 | bits equal, within 0.02 mV |
+| e | reltol 3e-4 | 118 s | 5194 / 2060 | bits equal, within 0.02 mV |
+| h | a with chgtol = 3e-13 | 82 s | 2027 / 621 | wrong decisions |
+| c | a with chgtol = 1e-12 | 53 s | 1282 / 197 | wrong decisions |
+| f, g, j | b with trtol 20, or reltol 2e-4 to 3e-4 | 78 to 88 s | | wrong decisions |
+
+The wrong decisions have one cause, read on a 4.5-cycle copy of c with the comparator's nodes saved
+(17:28): the solver crossed the StrongARM's whole discharge in one 1.5 ns step and then held both outputs
+at 0.585 V for 5 ns with y = -15 mV, so the latch took whichever side the next kick gave. Gear's
+backward differences damp a regenerating mode once a step is longer than its time constant, so a looser
+charge tolerance turns the comparator's positive feedback into a stable numerical state. Copy b was the
+only useful setting, and it failed in its own way: the loop deck with chgtol = 1e-13 gave the same
+figures as C7 at ff_hot (k2 0.660 % against 0.670 %, 0 wrong decisions) in 8.8 min against 13.6, but at
+ss_hot it stalled at 8.21 us, 9.4 ns after ck rose as p1 closed, with "trouble with node vrefp" (signoff
+sim loop, 17:30 to 17:39), the stall of failure 21. So the stalls come with longer steps, not with the
+Newton tolerance, and no tolerance setting is both safe and faster. The decks keep reltol 1e-4 and the
+default chgtol; the speed bar stays unmet.
+
 ## Corners at their crossings
 
 `make crossings` (perf/crossings.toml, sc1 extracted) ran each block's shortest bench once at nine
