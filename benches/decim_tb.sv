@@ -60,6 +60,7 @@ module decim_tb;
 
   // bits since the last reset, as the decimator samples them
   bit history [MAX_BITS];
+  bit forced_history [MAX_BITS];
   int count = 0;
   int failures = 0;
   int words = 0;
@@ -68,6 +69,7 @@ module decim_tb;
   int ones_words = 0;
   int zeros_words = 0;
   int first_valid = 0;
+  int dc_word = -1;
   int words_since_reset = 0;
   logic expected_valid = 1'b0;
   logic [23:0] unknown = '0;
@@ -83,6 +85,12 @@ module decim_tb;
   function automatic bit window_all(int last, bit level);
     for (int j = 0; j < WINDOW; j++)
       if (history[last - j] != level) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  function automatic bit window_from_model(int last);
+    for (int j = 0; j < WINDOW; j++)
+      if (forced_history[last - j]) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -123,6 +131,9 @@ module decim_tb;
         if (word !== 22'(expected)) fail($sformatf("word %0d where the window gives %0d", word, expected));
         if (full && !expected_valid && first_valid == 0) first_valid = words_since_reset;
         if (full) expected_valid = 1'b1;
+        if (full && window_from_model(last) && (window_all(last, 1'b1) || window_all(last, 1'b0)))
+          fail("the model's bitstream is stuck for a whole window");
+        if (full && din == 0.5) dc_word = word;
         if (full && window_all(last, 1'b1)) begin
           ones_words++;
           if (word !== 22'h200000) fail($sformatf("all-ones window gives %0d, not 2^21", word));
@@ -135,6 +146,7 @@ module decim_tb;
       if (valid !== expected_valid) fail($sformatf("valid %b where %b was due", valid, expected_valid));
       if (count >= MAX_BITS) $fatal(1, "bench ran past its bit history");
       history[count] = bs;
+      forced_history[count] = forcing;
       count++;
     end
   end
@@ -199,11 +211,13 @@ module decim_tb;
     forcing = 1'b0;
     cycles(2 * RATIO);
 
+    if (dc_word < 0) $fatal(1, "no full-window word at the DC level");
     if (words < 120 || ones_words < 3 || zeros_words < 3) $fatal(1, "bench saw too few words (%0d)", words);
     $display("words = %0d", words);
     $display("valid_words = %0d", valid_words);
     $display("full_window_words = %0d", full_words);
     $display("first_valid_word = %0d", first_valid);
+    $display("dc_level = %.5f", 2.0 * dc_word / 2.0 ** 21 - 1.0);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
