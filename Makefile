@@ -7,12 +7,16 @@
 #   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
 #   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
 #                ngspice's time points and iterations
+#   make decim   the sinc3 decimator's self-checking bench in Icarus, driven by the real-number model
+#   make flow    the decimator through the kit's OpenROAD flow into build/flow: slack at the slow and fast
+#                corners and the routed layout's violations
 CONFIGS := signoff/filterforward.toml signoff/integ1.toml
 B ?= dc
 C ?= tt
 RUNS ?= 8
+DECIM_DIR ?= build/decim
 
-.PHONY: sim test unit layout signoff bench speed crossings clean
+.PHONY: sim test unit layout signoff bench speed crossings decim flow clean
 
 sim:
 	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
@@ -62,6 +66,14 @@ speed:
 crossings:
 	signoff sim perf/crossings.toml ota1_ac ota1_cm ota2 ota2_cm comp switch settle --out build/crossings \
 	  --corner ss_1v08_m40,ff_1v08_85,ss_1v32_85,ff_1v32_m40,sf_1v2_27,fs_1v2_27,ff_wcs_1v32_85,ss_bcs_1v08_m40,ss_bcs_1v08_85
+
+decim:
+	@mkdir -p $(DECIM_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(DECIM_DIR)/decim_tb.vvp benches/decim_tb.sv rtl/sinc3.sv model/filterforward_rnm.sv
+	vvp -n $(DECIM_DIR)/decim_tb.vvp
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
