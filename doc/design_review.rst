@@ -69,8 +69,12 @@ Review of the architecture
    * - R8
      - The data-valid flag has two input samples of slack.
      - serious
-     - valid defined by the window; the bench compares every word with an exact convolution.
-     - Not built yet: the decimator and its planted fault are listed in signoff/pending.
+     - valid defined by the window: a saturating count of captured bits against 382 plus the three-bit
+       lag to the combs; the bench compares every word with an exact convolution.
+     - Rows decimator and decimator_reset (benches/decim_tb.sv, the model driving bs) and the planted
+       fault decimator_valid_early (a sinc2 window). Result: 128 words, 0 failures, valid with the
+       third word, 0 unknown outputs; the fault gave 384 failed checks (design notes, Decimator, runs D4
+       and D5).
 
 Second review of the plan
 -------------------------

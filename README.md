@@ -3,8 +3,8 @@
 filterforward is the monitor ADC of an optical transceiver on IHP SG13G2: a second-order, single-bit,
 fully differential switched-capacitor delta-sigma modulator with an input-feedforward loop filter and a
 passive capacitive adder, on sg13_lv transistors and cap_cmim capacitors, 1.08 to 1.32 V, -40 to 85 C,
-clocked at 2.56 MHz (OSR 128, 10 kHz band). Its bitstream feeds a sinc3 decimator to 20 kS/s words (not
-built yet). In the input-feedforward loop the comparator sees the input and both integrators through the
+clocked at 2.56 MHz (OSR 128, 10 kHz band). Its bitstream feeds a sinc3 decimator to 20 kS/s words
+(rtl/sinc3.sv). In the input-feedforward loop the comparator sees the input and both integrators through the
 adder, so the integrators carry only shaped quantisation noise and stay small at a 1.2 V supply. The
 first integrator's OTA is chopper-stabilised at fs/2, which moves its offset and 1/f noise to where the
 sinc3 has a zero.
@@ -12,9 +12,9 @@ sinc3 has a zero.
 The whole modulator runs at transistor level at every corner and mismatch sample its rows name. The
 first integrator is drawn (layout/integ1.py joining the drawn sc1, ota1 and sccmfb): DRC clean and
 matched in LVS in the integ1 configuration, and every row that uses sc1 or ota1 runs on their extracted
-netlists; the other blocks are simulated as schematics with estimated wire loads. The real-number model
-and the decimator come next; what is unmet or not built yet is listed in `signoff/pending` and in the
-table below.
+netlists; the other blocks are simulated as schematics with estimated wire loads. The decimator is
+built and routed, and its bench runs on the real-number model, which comes next. What is unmet or not
+built yet is listed in `signoff/pending` and in the table below.
 
 ## Block diagram
 
@@ -44,6 +44,9 @@ on their extracted layouts (capacitance), every other block on its schematic wit
   (see "CI time" below): SIGNOFF OPEN for both configurations; the figures marked C6 are its report's.
 - A: `signoff sim` of the adder bench at the four corners, 14:02 to 14:12, on commit 62f09ad (the
   adder bench joined after C6 had started; the circuit is C6's).
+- D3 and D4: `signoff sim` of the flow bench (17:45 to 17:51) and of the decim bench (17:51) on the
+  decimator's branch, the second in a scratch copy holding the model branch's model/filterforward_rnm.sv
+  (design notes, Decimator). Neither has been through a CI run yet.
 
 | row | limit | worst | where | run, view | status |
 |---|---|---|---|---|---|
@@ -77,7 +80,11 @@ on their extracted layouts (capacitance), every other block on its schematic wit
 | integ1_settling (integ1) | at most 0.1 % | 0.0840 % | ff_hot | C6, extracted integ1 | met on the extracted integ1, pending: the fixture's other blocks are not drawn |
 | integ1 drc, lvs (integ1) | zero errors, a match | 0 errors, matched (sc1, ota1, integ1) | | C6 | met |
 | model_agreement, dc_error_corners, sndr | | - | - | not built (the model's issue) | pending |
-| decimator, decimator_reset, decimator_setup_slack, decimator_hold_slack, decimator_violations | | - | - | not built (the decimator's issue) | pending |
+| decimator | at most 0 failed checks | 0 of 128 words | logic | D4 (with the model's branch) | met |
+| decimator_reset | at most 0 outputs | 0 unknown | logic | D4 (with the model's branch) | met |
+| decimator_setup_slack | at least 0 ns | 175.19 ns | fast Liberty, 5 % derate | D3, routed | met |
+| decimator_hold_slack | at least 0 ns | 0.115 ns | fast Liberty, 5 % derate | D3, routed | met |
+| decimator_violations | at most 0 | 0 (routing DRC and antenna) | | D3, routed | met |
 | sndr_typical, no_overload (stretch) | | - | - | not built | pending |
 
 Other figures: OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a
@@ -85,7 +92,8 @@ clock gap of 5.7 to 9.1 ns (C6). The planted faults: the offset fault (a width t
 switch, in the schematic and the layout script) read 10.48 mV at ss_cold without mismatch (signoff sim
 offset on a patched copy, 12:00) and is judged on offset_corners; the adder fault (C2's bottom plate on
 x1) read adder_w2 100 % at every corner (A, on a patched copy) and loop_w2 100 % before; the layout fault
-(a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6). The corners at
+(a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6); the decimator
+fault (a sinc2 window, valid one word early) read 384 failed checks (run D5 of the design notes). The corners at
 their crossings are in the design notes; only ota1_swing misses there too.
 
 CI time: C6 took 109 min on this machine's 8 cores (its spec stage 90 min, its faults 15 min, most
@@ -128,7 +136,10 @@ failed is on the pending list.
 
 While designing: `make bench B=settle C=ss_cold` prints one bench at one corner, `make speed` times 30
 cycles of the whole modulator (eight copies at once), `make crossings` runs each block's shortest bench at
-the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`.
+the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`. `make decim` runs the
+decimator's bench in Icarus (iverilog 13), and `make flow` routes the decimator through the kit's
+OpenROAD-flow-scripts in `$FLOW_HOME` into `build/flow/` (about 6 min on 2 cores) and prints its slack
+and violations.
 
 ## Layout of the repository
 
@@ -137,6 +148,8 @@ the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/
 - `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
   ota2_cm, settle, offset, noise, comp, adder, switch, speed), their shared fixtures and the post-scripts
   of the dc and loop decks.
+- `rtl/`: the sinc3 decimator (SystemVerilog); its bench is `benches/decim_tb.sv`.
+- `flow/`: the decimator's OpenROAD flow script, its config.mk and SDC, and the layout plot.
 - `layout/`: klayout.db scripts of the drawn cells (sc1, ota1, sccmfb and integ1, which joins them), their
   primitives and the PNG renderer.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal

@@ -481,8 +481,99 @@ bcs passives at 1.08 V and -40 C and at 85 C (08:00 to 08:25; switch at 06:36).
 Only the OTA1 swing misses, and it misses at the sign-off corners too (pending). The settle bench was not
 run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smallest clock gap, 4.24 ns.
 
+## Decimator
+
+The decimator (rtl/sinc3.sv) is a sinc3 of R = 128 in the usual integrator-comb form. A capture register
+takes bs on ck's rising edge, half a period after the decision, and feeds three integrators at 2.56 MHz;
+every 128 bits the combs subtract their delayed copies of the third integrator and load the word
+register. Every register is 22 bits wide and wraps, which is exact because a word lies between 0 (all
+zeros) and 2^21 (all ones), unsigned offset binary. Reset is asynchronous and active low (the top level
+inverts rst).
+
+| port | width | meaning |
+|---|---|---|
+| clk | 1 | ck, 2.56 MHz; bs is sampled on the rising edge |
+| rst_n | 1 | asynchronous reset, active low |
+| bs | 1 | the modulator's bit, 1 where the adder output is positive |
+| word | 22 | sinc3 of the last 382 bits, 0 to 2^21 |
+| valid | 1 | high from the first word whose whole window follows reset, until the next reset |
+| strobe | 1 | high for one clk cycle with each new word |
+
+Counting bits from the first edge after reset as bit 0, word n ends with bit 128 n - 1. The combs read
+the third integrator three bits behind the capture register (LAG in the RTL: the capture, first and second
+integrator stages), so the first word is taken when 131 bits have been captured, and the word and its
+strobe appear after that edge. valid is set from a saturating count of captured bits, not from a count of
+words: a word is full when at least 382 + 3 bits were captured when it was taken. For example, word 2
+ends at bit 255 and its window starts 126 bits before reset, so it is not valid; word 3 ends at bit 383,
+its window starts at bit 2, and valid rises with it. The first full window ends at bit 381, two bits ahead
+of word 3 (design review R8). Because valid compares the bit count with the window itself, those two bits
+of slack play no part, and a change to the pipeline's depth is one change to LAG, which the bench's
+exact comparison checks.
+
+The bench (benches/decim_tb.sv, `make decim`) drives the decimator from the real-number model
+(model/filterforward_rnm.sv) and keeps every bit that the decimator samples since the last reset. At each
+strobe it computes the exact sinc3 of that history (zeros before reset), compares the word with it, and
+requires valid to equal whether the window lies wholly after reset, so the first valid word and every
+earlier one are checked. The strobe must come exactly every 128 bits from bit 127 on. It runs a DC level
+(din = +0.5), a -6 dBFS tone at 1.1 kHz, a reset of model and decimator released mid-stream during the
+tone, a reset of the decimator alone while the model runs on at din = -0.3, and forced all-ones and
+all-zeros streams, whose full words must be 2^21 and 0. A model stream stuck at one level for a whole
+window also fails. The reset test counts the output bits that are ever unknown at either clock edge after
+reset is asserted, and the outputs must hold their reset values while reset is held.
+
+The flow (flow/run.sh, `make flow`) runs the kit's stock OpenROAD-flow-scripts with flow/config.mk and
+flow/sinc3.sdc into build/flow, then times the routed block in one OpenROAD session a corner (slow 1.08 V
+125 C and fast 1.32 V -40 C Liberty, the extracted SPEF, the SDC's 5 % early and late derate) and adds
+the detailed router's final DRC count to check_antennas' violations. The period is the bench clock's
+390.625 ns. bs is constrained to arrive half a period after ck rises (up to 20 ns later) and rst_n within
+the high phase.
+
+| figure | value | run |
+|---|---|---|
+| words checked | 128 (122 full-window), 0 failures | D4 |
+| unknown outputs after reset | 0 of 24 | D4 |
+| first valid word after reset | the third | D4 |
+| planted fault (valid one word early) | 384 failed checks | D5 |
+| setup slack, worse corner | 175.19 ns (fast); 175.25 ns slow | D3 |
+| hold slack, worse corner | 0.115 ns (fast); 0.345 ns slow | D3 |
+| routing DRC and antenna violations | 0 and 0 | D3 |
+| cells, core area | 1,477 instances, 22,301 um^2 of cells in a 52,146 um^2 core | D2 |
+| flow run time | 6.1 min on 2 cores (D2 and D3) | D2, D3 |
+
+Setup slack is large because the only long path is bs, which arrives half a period late by constraint;
+the longest register path, through the combs into word[21], takes 7.3 ns at the slow corner
+(report_checks on D3's routed block, 17:55). Hold is set by the integrators' register-to-register
+paths at the fast corner.
+
+**D-1. Outputs unknown until the first clock edge (bench).** The first bench run (vvp against a stand-in
+loop, about 17:24) gave unknown_outputs = 24 and one failure. rst was high from time 0, and its edge at
+time 0 came before the always_ff blocks waited for it, so the asynchronous reset acted only at the first
+rising clock edge. The bench now asserts rst by an edge at 1 ns and starts checking at 2 ns. The RTL was
+not changed.
+
+**D-2. Slow routing and 243 hold buffers (flow).** The first flow run (D1) took 14.5 min: global routing
+3.8 min, almost all in pin access, and detailed routing 9.2 min, with 243 hold buffers added at CTS. The
+platform's tracks miss the cells' grid, and the 0.2 ns clock uncertainty also applied to hold, where jitter
+moves both edges alike. flow/run.sh now writes tracks of 0.48 um by 0.42 um on Metal1 to Metal5 and a
+global-routing layer adjustment of 0.3, and the SDC keeps 0.2 ns for setup and 0.05 ns for hold; D2 took
+6.1 min (global routing 0.6 min, detailed 3.9 min) with no hold buffer, at the same setup slack and a hold
+slack of 0.115 ns against 0.096 ns.
+
+Runs, all on 2026-12-21 (the bench runs in scratch copies of this branch under the run folder, with the
+model branch's model/filterforward_rnm.sv at its commit 0e08d99, the same file as at d243f78, copied in):
+
+| run | command | time |
+|---|---|---|
+| D1 | `bash flow/run.sh`, first configuration | 17:23 to 17:38 |
+| D2 | `bash flow/run.sh` | 17:38 to 17:45 |
+| D3 | `signoff sim signoff/filterforward.toml flow --samples 0 -j 1` | 17:45 to 17:51 |
+| D4 | `signoff sim signoff/filterforward.toml decim --samples 0 -j 1` with the model | 17:51:35 to 17:51:54 |
+| D5 | as D4 on a copy with tests/faults/sinc3_valid_early.patch applied | 17:51:55 to 17:52:15 |
+
 ## Open
 
+- The decimator's bench reads model/filterforward_rnm.sv, which comes with the model's branch: on a tree
+  without it the rows decimator and decimator_reset can't run and fail.
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles) and
