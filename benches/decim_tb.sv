@@ -9,7 +9,7 @@ module decim_tb;
   localparam int MAX_BITS = 1 << 16;
 
   // A strobe seen at a rising edge belongs to a word whose last bit was sampled five edges earlier: one
-  // edge for the capture register, three integrators and the word register, counted from that bit's edge.
+  // edge each for the three integrators and the word register, and the edge that sees the strobe.
   localparam int LATENCY = 5;
 
   // model's bench conditions
@@ -174,7 +174,8 @@ module decim_tb;
     rst = 1'b0;
     cycles(20 * RATIO);
 
-    // slow tone, -6 dBFS at 1.1 kHz
+    // slow tone, -6 dBFS at 1.1 kHz, stepped between the model's sampling edges
+    #(PERIOD / 16);
     t0 = $realtime;
     while ($realtime - t0 < 40 * RATIO * PERIOD) begin
       din = 0.5 * $sin(2.0 * 3.14159265358979 * 1.1e3 * ($realtime - t0) * 1e-9);
@@ -202,12 +203,15 @@ module decim_tb;
     decim_only_reset = 1'b0;
     cycles(12 * RATIO);
 
-    // known answers: all ones, then all zeros
+    // known answers: all ones, then all zeros, switched on falling edges, away from the sampling edge
+    @(negedge ck);
     forcing = 1'b1;
     forced_bit = 1'b1;
     cycles(8 * RATIO);
+    @(negedge ck);
     forced_bit = 1'b0;
     cycles(8 * RATIO);
+    @(negedge ck);
     forcing = 1'b0;
     cycles(2 * RATIO);
 

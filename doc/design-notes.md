@@ -542,7 +542,7 @@ the high phase.
 
 Setup slack is large because the only long path is bs, which arrives half a period late by constraint;
 the longest register path, through the combs into word[21], takes 7.3 ns at the slow corner
-(report_checks on D3's routed block, 17:55). Hold is set by the integrators' register-to-register
+(report_checks on D3's routed block, 17:52). Hold is set by the integrators' register-to-register
 paths at the fast corner.
 
 **D-1. Outputs unknown until the first clock edge (bench).** The first bench run (vvp against a stand-in
