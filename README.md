@@ -44,7 +44,7 @@ on their extracted layouts (capacitance), every other block on its schematic wit
   (see "CI time" below): SIGNOFF OPEN for both configurations; the figures marked C6 are its report's.
 - A: `signoff sim` of the adder bench at the four corners, 14:02 to 14:12, on commit 62f09ad (the
   adder bench joined after C6 had started; the circuit is C6's).
-- D3 and D4: `signoff sim` of the flow bench (17:45 to 17:51) and of the decim bench (17:51) on the
+- D3 and D4: `signoff sim` of the flow bench (17:45 to 17:51) and of the decim bench (17:55) on the
   decimator's branch, the second in a scratch copy holding the model branch's model/filterforward_rnm.sv
   (design notes, Decimator). Neither has been through a CI run yet.
 

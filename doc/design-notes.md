@@ -560,15 +560,15 @@ global-routing layer adjustment of 0.3, and the SDC keeps 0.2 ns for setup and 0
 slack of 0.115 ns against 0.096 ns.
 
 Runs, all on 2026-12-21 (the bench runs in scratch copies of this branch under the run folder, with the
-model branch's model/filterforward_rnm.sv at its commit 0e08d99, the same file as at d243f78, copied in):
+model branch's model/filterforward_rnm.sv at its commit a488c74, the same file as at d243f78, copied in):
 
 | run | command | time |
 |---|---|---|
 | D1 | `bash flow/run.sh`, first configuration | 17:23 to 17:38 |
 | D2 | `bash flow/run.sh` | 17:38 to 17:45 |
 | D3 | `signoff sim signoff/filterforward.toml flow --samples 0 -j 1` | 17:45 to 17:51 |
-| D4 | `signoff sim signoff/filterforward.toml decim --samples 0 -j 1` with the model | 17:51:35 to 17:51:54 |
-| D5 | as D4 on a copy with tests/faults/sinc3_valid_early.patch applied | 17:51:55 to 17:52:15 |
+| D4 | `signoff sim signoff/filterforward.toml decim --samples 0 -j 1` with the model | 17:55:10 to 17:55:35 |
+| D5 | as D4 on a copy with tests/faults/sinc3_valid_early.patch applied | 17:55:35 to 17:55:53 |
 
 ## Open
 
