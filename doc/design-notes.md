@@ -570,6 +570,11 @@ model branch's model/filterforward_rnm.sv at its commit a488c74, the same file a
 | D4 | `signoff sim signoff/filterforward.toml decim --samples 0 -j 1` with the model | 17:55:10 to 17:55:35 |
 | D5 | as D4 on a copy with tests/faults/sinc3_valid_early.patch applied | 17:55:35 to 17:55:53 |
 
+signoff's own faults check was not completed for this fault. `signoff run signoff/filterforward.toml
+--only faults -j 2` on a scratch copy holding only this [[fault]] (17:56) first runs every spec row on a
+clean copy, which is the hour-long spec stage of CI, so it was stopped at 18:06 while in the comparator
+bench. D5 is the same row on a patched copy.
+
 ## Open
 
 - The decimator's bench reads model/filterforward_rnm.sv, which comes with the model's branch: on a tree
