@@ -5,6 +5,8 @@
 #   make layout  the drawn cells' GDS in build/gds (integ1 last: it reads the others)
 #   make bench B=settle C=ss_cold   one bench at one corner while designing
 #   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
+#   make model-records  the model bench at every corner, then SNDR against amplitude, overload recovery
+#                and 2^18-point spectra on the model (build/model/records); make model-plots draws them
 #   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
 #                ngspice's time points and iterations
 CONFIGS := signoff/filterforward.toml signoff/integ1.toml
@@ -12,7 +14,7 @@ B ?= dc
 C ?= tt
 RUNS ?= 8
 
-.PHONY: sim test unit layout signoff bench speed crossings clean
+.PHONY: sim test unit layout signoff bench speed crossings model-records model-plots clean
 
 sim:
 	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
@@ -58,6 +60,13 @@ speed:
 	    END {if (t == "") {print run ": no rusage in the log"; exit 1} \
 	         printf "%s: %.2f s a cycle, %d accepted and %d rejected time points, %d iterations\n", run, t/30, a, r, i}' $$log; \
 	done
+
+model-records:
+	signoff sim signoff/filterforward.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/model
+	python3 benches/model_records.py build/model/spec/model build/model/records
+
+model-plots:
+	python3 benches/model_plots.py build/model/records
 
 crossings:
 	signoff sim perf/crossings.toml ota1_ac ota1_cm ota2 ota2_cm comp switch settle --out build/crossings \

@@ -295,7 +295,11 @@ def read_bits(path, cycles):
     bits = lines[:cycles]
     if len(bits) != cycles or any(bit not in ("0", "1") for bit in bits):
         raise ModelError(f"{path}: the first {cycles} lines are not all bits 0 or 1")
-    states = figures("\n".join(lines[cycles:]), ["clips1", "clips2", "x1_peak", "x2_peak"], path)
+    rest = [line for line in lines[cycles:] if line.strip()]
+    names = ["clips1", "clips2", "x1_peak", "x2_peak"]
+    if len(rest) != len(names):
+        raise ModelError(f"{path}: {len(rest)} lines after the bits, not the {len(names)} state figures")
+    states = figures("\n".join(rest), names, path)
     return np.array([int(bit) for bit in bits]), states
 
 
