@@ -12,10 +12,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_params  # noqa: E402
 import spectrum  # noqa: E402
 
-TONE_HZ = 1.1e3
 TONE_DBFS = -6.0
 START = 1024                     # cycles from reset before a record opens
-RECORD = 2 ** 16
+RECORD = 2 ** 18
 OVERLOAD_STEPS = np.arange(-12.0, 0.01, 0.5)
 OVERLOAD_CYCLES = 2 ** 14        # seven periods of the tone
 NOISE_RECORD = 2 ** 20
@@ -33,8 +32,9 @@ def record(model, workdir, name, cycles, **bench):
 
 
 def sndr_db(model, workdir, fs, full_scale):
-    bits, states = record(model, workdir, "sndr", RECORD, tone_fs=10 ** (TONE_DBFS / 20), tone_hz=TONE_HZ)
-    figure, amplitude, noise = spectrum.sndr(bits, fs, TONE_HZ, model_params.BAND_HZ, full_scale)
+    tone_hz = spectrum.coherent(1.1e3, RECORD, fs)
+    bits, states = record(model, workdir, "sndr", RECORD, tone_fs=10 ** (TONE_DBFS / 20), tone_hz=tone_hz)
+    figure, amplitude, noise = spectrum.sndr(bits, fs, tone_hz, model_params.BAND_HZ, full_scale)
     return figure, amplitude, noise, states
 
 
@@ -42,7 +42,7 @@ def overload_dbfs(model, workdir):
     """The largest step with no clipped state at it or below; the step under the first one if it clips."""
     largest = OVERLOAD_STEPS[0] - 0.5
     for step in OVERLOAD_STEPS:
-        _, states = record(model, workdir, "overload", OVERLOAD_CYCLES, tone_fs=10 ** (step / 20), tone_hz=TONE_HZ)
+        _, states = record(model, workdir, "overload", OVERLOAD_CYCLES, tone_fs=10 ** (step / 20), tone_hz=1.1e3)
         if states["clips1"] or states["clips2"]:
             break
         largest = step

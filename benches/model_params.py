@@ -252,6 +252,7 @@ def derive(blocks, caps, fclk):
 
 def compile_model(model, workdir, bench=None, seed=1, name="model"):
     """Build the model with its testbench; returns the vvp file. model holds filterforward_rnm's parameters."""
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     target = os.path.join(workdir, f"{name}.vvp")
     overrides = [f"-Pmodel_tb.{key}={verilog_number(value)}" for key, value in (bench or {}).items()]
@@ -279,6 +280,7 @@ def verilog_number(value):
 def run_model(model, workdir, seed=1, name="model", **bench):
     """Run the model from reset; returns (bits read at ck's rising edges 1, 2, ..., {clips1, clips2,
     x1_peak, x2_peak}). bench sets model_tb's parameters (din, tone_fs, tone_hz, cycles, ...)."""
+    workdir = os.path.abspath(workdir)
     vvp = compile_model(model, workdir, bench, seed, name)
     out = os.path.join(workdir, f"{name}_bits.txt")
     if os.path.exists(out):
@@ -313,8 +315,10 @@ def weighted_mean(bits):
     return float(np.sum(weights * (2 * window - 1)) / np.sum(weights))
 
 
-def run_dc(model, din, workdir, seed=1):
-    """The model at a DC input (fraction of full scale), as the dc deck runs the circuit: the weighted mean."""
-    bits, _ = run_model(model, workdir, seed=seed, name=f"dc_{din:+.3f}", din=din, cycles=LAST + 1,
-                        reset_cycle=RESET_CYCLE)
-    return weighted_mean(bits)
+def run_dc(model, din, workdir, seed=1, **conditions):
+    """The model at a DC input (fraction of full scale) from reset, as the dc deck runs the circuit: the
+    bits read at ck's rising edges 1 to LAST (index k - 1), for weighted_mean. conditions may set the
+    testbench's fclk, vcm, vrefp, vrefn and vdd to the corner's."""
+    bits, _ = run_model(model, workdir, seed=seed, name=f"dc_{din:+.3f}", din=din, cycles=LAST,
+                        reset_cycle=RESET_CYCLE, **conditions)
+    return bits

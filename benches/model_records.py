@@ -14,10 +14,10 @@ import spectrum  # noqa: E402
 
 FS = 2.56e6
 FULL_SCALE = 0.8
-TONE_HZ = 1.1e3
+TONE_HZ = spectrum.coherent(1.1e3, 2 ** 18, FS)
 START = 1024
 AMPLITUDES_DBFS = [*range(-80, -10, 5), *np.arange(-10.0, 0.01, 1.0)]
-SWEEP_RECORD = 2 ** 16
+SWEEP_RECORD = 2 ** 18
 SPECTRUM_RECORD = 2 ** 18
 OVERLOAD_DBFS = 2.0
 OVERLOAD_CYCLES = 2 ** 13

@@ -77,3 +77,10 @@ def density(samples, fs, low_hz, high_hz, full_scale=1.0):
         raise SpectrumError(f"{low_hz} to {high_hz} Hz holds too few bins away from DC")
     # spectrum's scaling sums a tone's lobe to its mean square, so a bin of white noise holds 2 sigma^2 / N
     return float(np.mean(spectrum[bins]) / freqs[1])
+
+
+def coherent(tone_hz, n, fs):
+    """The frequency nearest tone_hz with an odd whole number of periods in n samples: its lobe then
+    holds the whole tone, where a tone between bins leaks into the band past the window's main lobe."""
+    periods = 2 * int(round((tone_hz * n / fs - 1) / 2)) + 1
+    return periods * fs / n

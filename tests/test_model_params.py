@@ -90,7 +90,9 @@ class ModelRunTest(unittest.TestCase):
 
     def test_dc_means_have_the_input_sign(self):
         for din in (-0.5, 0.25):
-            self.assertAlmostEqual(model_params.run_dc({}, din, self.folder), din, delta=0.01)
+            bits = model_params.run_dc({}, din, self.folder)
+            self.assertEqual(len(bits), model_params.LAST)
+            self.assertAlmostEqual(model_params.weighted_mean(bits), din, delta=0.01)
 
     def test_weighted_mean_weights(self):
         bits = np.zeros(model_params.LAST, dtype=int)

@@ -61,6 +61,18 @@ class SndrTest(unittest.TestCase):
                 spectrum.sndr(record, FS, TONE_HZ)
 
 
+class CoherentTest(unittest.TestCase):
+    def test_odd_periods_near_the_tone(self):
+        tone = spectrum.coherent(1.1e3, N, FS)
+        self.assertEqual(tone * N / FS, 113)
+        self.assertAlmostEqual(tone, 1103.5, delta=0.1)
+
+    def test_a_clean_coherent_tone_has_no_floor(self):
+        tone = spectrum.coherent(1.1e3, N, FS)
+        clean = 0.4 * np.sin(2 * np.pi * tone * np.arange(N) / FS + 0.3)
+        self.assertGreater(spectrum.sndr(clean, FS, tone)[0], 150)
+
+
 class DensityTest(unittest.TestCase):
     def test_white_noise(self):
         sigma = 1e-3
