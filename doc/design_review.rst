@@ -32,8 +32,10 @@ Review of the architecture
      - serious
      - Each phase's static network integrated far past its bandwidth, summed, divided by OSR; the bench
        refuses an estimate below 4kT/(Cs1 OSR).
-     - Row noise (benches/noise.sp prints its floor and parts). The model's noise-only run waits for the
-       model. Result: noise 16.2 uV worst (ff_hot, run C6).
+     - Row noise (benches/noise.sp prints its floor and parts), and the project row model_noise: a
+       zero-input model run's in-band noise, read from its bitstream, against the noise bench's total.
+       Result: noise 16.2 uV worst (ff_hot, run C6); model_noise 0.126 to 0.198 dB at tt, ss_cold and
+       ff_hot, 27.95 dB at ss_hot, where x1 clips (run M, design notes, failure 27).
    * - R3
      - The offset budget counted one device, not the amplifier: about 3.7 mV sigma.
      - serious
@@ -51,7 +53,9 @@ Review of the architecture
      - The second integrator clipped before -2 dBFS at 1.08 V with k2 = 0.5.
      - serious
      - k2 = 0.25 and an adder of 1 : 8 : 16; OTA2 swing target 0.2 V per side.
-     - Row ota2_swing (every corner); no_overload waits for the model. Result: ota2_swing 222.4 mV (ss_hot, C6).
+     - Row ota2_swing (every corner) and the stretch row no_overload on the model. Result: ota2_swing
+       222.4 mV (ss_hot, C6); x2 peaks at 0.15 to 0.16 V at -6 dBFS against its clip of 0.44 to 0.59 V; no_overload
+       -1.0 dBFS at three corners and -12.5 dBFS at ss_hot, where x1 (not x2) clips (run M).
    * - R6
      - The comparator's deadline was p2, not p2d; a 1 mV decision in the gap was doubtful.
      - serious
@@ -191,5 +195,8 @@ C7
 A
   ``signoff sim`` of the adder bench at the four corners, 14:02 to 14:12, on the circuit of C6, and on a
   copy with the adder fault patched in.
+M
+  ``make model-records``: its ``signoff sim`` of the model bench at the four corners, 17:53 to 17:59, on
+  commit a488c74 (the real-number model with each corner's block figures).
 Helper runs
   The helpers' runs before their merges, named with their times in the design notes.

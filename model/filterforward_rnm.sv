@@ -5,16 +5,16 @@
 // swing. The comparator takes the sign of the passive sum u Cu + x1 C1 + x2 C2, and the input-referred
 // noise is drawn once a sample, white at fs.
 module filterforward_rnm #(
-  // OTA1: gain, its fall with output swing, speed
-  parameter real ota1_gain_db = 63.0,
-  parameter real ota1_swing_v = 0.150,        // per side, where the incremental gain falls to half
-  parameter real ota1_fall_exponent = 4.0,    // A = A0 / (1 + (|x| / (2 swing))^n)
-  parameter real ota1_ugf_hz = 25.0e6,
+  // OTA1: gain, its fall with output swing, speed (defaults: the model bench's figures at tt)
+  parameter real ota1_gain_db = 67.3,
+  parameter real ota1_swing_v = 0.241,        // per side, where the incremental gain falls to half
+  parameter real ota1_fall_exponent = 7.9,    // A = A0 / (1 + (|x| / (2 swing))^n)
+  parameter real ota1_ugf_hz = 28.9e6,
   // OTA2
-  parameter real ota2_gain_db = 46.0,
-  parameter real ota2_swing_v = 0.220,
-  parameter real ota2_fall_exponent = 6.0,
-  parameter real ota2_ugf_hz = 35.0e6,
+  parameter real ota2_gain_db = 48.5,
+  parameter real ota2_swing_v = 0.280,
+  parameter real ota2_fall_exponent = 8.8,
+  parameter real ota2_ugf_hz = 45.3e6,
   // capacitors per side, farad
   parameter real cs1 = 1.0e-12,
   parameter real ci1 = 4.0e-12,
@@ -25,11 +25,11 @@ module filterforward_rnm #(
   parameter real c2 = 400.0e-15,
   parameter real csum_parasitic = 10.0e-15,
   // feedback factors in the integration phase, and the time each phase has to settle
-  parameter real beta1 = 0.77,
+  parameter real beta1 = 0.76,
   parameter real beta2 = 0.77,
   parameter real settle_s = 185.0e-9,
   // input-referred in-band noise, 10 kHz band, volt rms
-  parameter real noise_thermal_v = 15.0e-6,
+  parameter real noise_thermal_v = 13.2e-6,
   parameter real noise_flicker_v = 2.0e-6,
   parameter real osr = 128.0,
   parameter integer seed = 1,

@@ -13,8 +13,8 @@ The whole modulator runs at transistor level at every corner and mismatch sample
 first integrator is drawn (layout/integ1.py joining the drawn sc1, ota1 and sccmfb): DRC clean and
 matched in LVS in the integ1 configuration, and every row that uses sc1 or ota1 runs on their extracted
 netlists; the other blocks are simulated as schematics with estimated wire loads. The real-number model
-and the decimator come next; what is unmet or not built yet is listed in `signoff/pending` and in the
-table below.
+runs at every corner from that corner's block figures, and the decimator comes next. What is unmet or
+not built yet is listed in `signoff/pending` and in the table below.
 
 ## Block diagram
 
@@ -44,6 +44,8 @@ on their extracted layouts (capacitance), every other block on its schematic wit
   (see "CI time" below): SIGNOFF OPEN for both configurations; the figures marked C6 are its report's.
 - A: `signoff sim` of the adder bench at the four corners, 14:02 to 14:12, on commit 62f09ad (the
   adder bench joined after C6 had started; the circuit is C6's).
+- M: `make model-records` (its `signoff sim ... model` at the four corners, 17:53 to 17:59, on commit
+  a488c74): the real-number model with each corner's block figures, 81 to 90 s a corner.
 
 | row | limit | worst | where | run, view | status |
 |---|---|---|---|---|---|
@@ -76,16 +78,22 @@ on their extracted layouts (capacitance), every other block on its schematic wit
 | switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | C6 | met |
 | integ1_settling (integ1) | at most 0.1 % | 0.0840 % | ff_hot | C6, extracted integ1 | met on the extracted integ1, pending: the fixture's other blocks are not drawn |
 | integ1 drc, lvs (integ1) | zero errors, a match | 0 errors, matched (sc1, ota1, integ1) | | C6 | met |
-| model_agreement, dc_error_corners, sndr | | - | - | not built (the model's issue) | pending |
+| sndr (model) | at least 78 dB | 41.19 dB (81.89 to 83.19 dB at the other three) | ss_hot | M, model | **missed** at ss_hot (pending): x1 clips at OTA1's 0.25 V half-gain swing |
+| model_noise (project, R2) | at most 1 dB | 27.95 dB (0.126 to 0.198 dB at the other three) | ss_hot | M, model | **missed** at ss_hot (pending), as sndr |
+| model_agreement, dc_error_corners | | - | - | not built (the agree bench) | pending |
 | decimator, decimator_reset, decimator_setup_slack, decimator_hold_slack, decimator_violations | | - | - | not built (the decimator's issue) | pending |
-| sndr_typical, no_overload (stretch) | | - | - | not built | pending |
+| sndr_typical (stretch, model) | at least 84 dB | 82.67 dB | tt | M, model | missed (stretch) |
+| no_overload (stretch, model) | at least -2 dBFS | -12.5 dBFS (-1.0 dBFS at the other three) | ss_hot | M, model | missed at ss_hot (stretch) |
 
 Other figures: OTA2 draws 34.5 uA at tt; the comparator evaluates 1 mV in 0.36 to 0.96 ns against a
 clock gap of 5.7 to 9.1 ns (C6). The planted faults: the offset fault (a width typo on one Cs1 top-plate
 switch, in the schematic and the layout script) read 10.48 mV at ss_cold without mismatch (signoff sim
 offset on a patched copy, 12:00) and is judged on offset_corners; the adder fault (C2's bottom plate on
 x1) read adder_w2 100 % at every corner (A, on a patched copy) and loop_w2 100 % before; the layout fault
-(a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6). The corners at
+(a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6); the model fault
+(Ci2 left at the first plan's two units, k2 = 0.5) read sndr 27.0 dB at tt (signoff sim model on a
+patched copy, 18:15). The model's parameters, records (SNDR against amplitude, overload recovery,
+2^18-point spectra) and misses are in the design notes, Model. The corners at
 their crossings are in the design notes; only ota1_swing misses there too.
 
 CI time: C6 took 109 min on this machine's 8 cores (its spec stage 90 min, its faults 15 min, most
@@ -112,7 +120,8 @@ others; the speed bar is listed in signoff/pending.
 
 The machine needs ngspice 45 with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, KLayout, Python 3 with
 numpy, GNU make and patch (`.ci/run` installs make, patch and numpy with apt if missing; it stops with a
-message when `PDK_ROOT` is unset), and `signoff`.
+message when `PDK_ROOT` is unset), Icarus Verilog 13 for the model, and `signoff`. `make model-plots`
+also needs matplotlib (`python3 -m pip install matplotlib`); nothing in CI imports it.
 
 - Main job: `make sim` runs the whole modulator at typical for the three DC inputs (0 and +-0.5 of full
   scale) and prints each triangular-weighted mean of 200 bitstream cycles.
@@ -128,7 +137,9 @@ failed is on the pending list.
 
 While designing: `make bench B=settle C=ss_cold` prints one bench at one corner, `make speed` times 30
 cycles of the whole modulator (eight copies at once), `make crossings` runs each block's shortest bench at
-the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`.
+the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`. `make model-records`
+runs the model bench at the four corners and then the model's long records (SNDR against amplitude,
+overload recovery, 2^18-point spectra) into `build/model/records`, and `make model-plots` draws them.
 
 ## Layout of the repository
 
@@ -137,6 +148,9 @@ the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/
 - `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
   ota2_cm, settle, offset, noise, comp, adder, switch, speed), their shared fixtures and the post-scripts
   of the dc and loop decks.
+- `model/`: the real-number model, filterforward_rnm.sv (SystemVerilog, Icarus). Its bench is
+  benches/model.py with model_params.py (block runs and capacitors to parameters), model_tb.sv,
+  spectrum.py, and the records and plots scripts.
 - `layout/`: klayout.db scripts of the drawn cells (sc1, ota1, sccmfb and integ1, which joins them), their
   primitives and the PNG renderer.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
@@ -144,4 +158,4 @@ the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/
 - `perf/`: the configurations of the speed and crossings benchmarks (not run by CI).
 - `tests/`: the measurement scripts' tests and `faults/`, the planted faults.
 - `doc/`: the design notes (failures, causes and fixes, changes to the plan, simulation time, crossings),
-  the design review table and the layout pictures.
+  the design review table, the layout pictures and the model's plots.

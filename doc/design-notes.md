@@ -5,7 +5,7 @@ plan, the simulation time, the corners at their crossings, the layout and the fi
 named by their command and time (on 2026-12-20, and on 2026-12-21 from 00:00, on this project's 8-core
 machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the same deck run
 by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
-circuit and the first layouts. Figures are on the schematic unless a view is named.
+circuit and the first layouts, 26 and 27 to the real-number model (section Model). Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
 
@@ -461,6 +461,132 @@ idle) took 80 min, faults 4 min, SIGNOFF OPEN for both configurations. That is n
 issue's 45 min (ci-time in signoff/pending); on 2 cores the
 same work (about 740 core-minutes) would take about 6 h.
 
+## Model
+
+The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
+H(z) = g z^-1 / (1 - p z^-1) with p = (1 + 1/A)/(1 + (1 + k)/A) and g = k (1 - exp(-beta 2 pi f_u t_s)) /
+(1 + (1 + k)/A), where k is the capacitor ratio, A the OTA's gain at its present output and t_s the
+phase less 10 ns of gaps and delayed edges. A falls with the output as A0 / (1 + (|x| / 2 s)^n), s being
+the swing per side to half gain, and n is set so that the curve also passes the deck's second point
+(55 dB for OTA1, 40 dB for OTA2). Each state clips at 2 s differential and counts its clips. The
+comparator takes the sign of Cu u + C1 x1 + C2 x2 (its parasitic only scales the sum) when ck falls, and
+bs follows 10 ns later. The input gets one Gaussian draw a sample of sigma = v_n sqrt(OSR), v_n being
+the noise bench's thermal figure and chopped flicker residual in quadrature, from $dist_normal with a
+seed parameter. rst zeroes both states and holds bs low.
+
+benches/model_params.py makes the parameters. At signoff's corner it runs ota1_ac, ota2 and noise
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the decks unchanged, their cell includes replaced by the
+netlist; two ngspice runs at a time), and reads every capacitor from the netlist: the cap_cmim units
+between each pair of nodes (area and edge, both sides averaged) and the plain capacitors on the sum node
+and the virtual grounds. The feedback factors add an estimate of each OTA's input capacitance (0.10 and
+0.04 pF from W L Cox, since no bench measures it); they only enter the settling term, which is below
+1e-8 at every corner. `params(os.environ, folder)["model"]` gives the parameters, `run_dc(model, din,
+folder)` the bits read at ck's rising edges 1 to 210 from a reset released in cycle 2 as in the dc deck,
+and `weighted_mean(bits)` the dc deck's figure. At the four corners the model's weighted means at
+din = -0.5, 0 and +0.5 are -0.5002, 0.0000 and +0.5002 (+0.4982 at ss_hot, where x1 clips), against the
+transistors' -0.501, -0.0006 and +0.500 at tt in C6 (a script on the bench's parameters, 17:45).
+
+Parameters as the model bench found them (`make model-records`, its signoff step from 17:53 to 17:59;
+sc1 and ota1 extracted, the rest schematic). The capacitors are the same at every corner: Cs1 1.005 pF,
+Ci1 4.024 pF (k1 0.2498), Cs2 0.2501 pF, Ci2 1.0005 pF (k2 0.2500), Cu 25.0 fF, C1 200.0 fF, C2 400.1 fF,
+10 fF on the sum node; beta1 0.760 and beta2 0.769.
+
+| corner | OTA1 gain, swing, n, UGF | OTA2 gain, swing, n, UGF | noise: thermal, flicker (own temperature) |
+|---|---|---|---|
+| tt | 67.3 dB, 241 mV, 7.9, 28.9 MHz | 48.5 dB, 280 mV, 8.8, 45.3 MHz | 13.2 uV, 2.0 uV |
+| ss_cold | 64.8 dB, 191 mV, 7.4, 29.4 MHz | 48.7 dB, 290 mV, 7.9, 51.7 MHz | 12.4 uV, 2.1 uV |
+| ss_hot | 63.2 dB, 125 mV, 4.4, 22.8 MHz | 46.5 dB, 222 mV, 6.2, 35.4 MHz | 14.8 uV, 2.9 uV |
+| ff_hot | 62.3 dB, 297 mV, 8.9, 29.0 MHz | 47.5 dB, 226 mV, 6.5, 44.1 MHz | 16.2 uV, 2.3 uV |
+
+The model bench (benches/model.py) then runs the model in Icarus three ways. A -6 dBFS tone over 2^18
+samples after 1024 cycles of start-up gives sndr_db from a Blackman-Harris spectrum in 10 kHz. Tones
+stepped from -12 to 0 dBFS in 0.5 dB, 2^14 cycles each, give overload_dbfs, the largest step at and
+below which no state clipped. A zero-input run of 2^20 samples gives noise_err_db (below).
+
+| corner | sndr_db | overload_dbfs | noise_err_db (model, bench) | x1, x2 peak at -6 dBFS | bench time |
+|---|---|---|---|---|---|
+| tt | 82.67 | -1.0 | 0.126 (13.19, 13.38 uV) | 0.366, 0.155 V | 87 s |
+| ss_cold | 83.19 | -1.0 | 0.198 (12.26, 12.54 uV) | 0.360, 0.156 V | 90 s |
+| ss_hot | **41.19** | **-12.5** | **27.95** (0.60, 15.06 uV) | 0.251 (clipped 11182 times), 0.099 V | 81 s |
+| ff_hot | 81.89 | -1.0 | 0.142 (16.10, 16.37 uV) | 0.349, 0.153 V | 87 s |
+
+sndr holds at three corners and fails at ss_hot; sndr_typical (84 dB, stretch) is missed at tt by
+1.3 dB; no_overload (-2 dBFS, stretch) is met at three corners and missed at ss_hot.
+
+**26. The model's SNDR fell as its record grew (measurement).** At ss_cold the same run read 83.6 dB on
+2^16 points and 81.5 dB on 2^18, and a clean 1.1 kHz sine read 93 and 88 dB. A tone between bins leaks
+past the window's main lobe, the more the further it falls from a bin's centre (0.16 of a bin on 2^16
+points, 0.36 on 2^18). Fix: the tone is
+moved to 1103.5 Hz, 113 whole periods in 2^18 samples, where a clean tone reads above 150 dB (tests); the
+four 2^16 quarters of the ss_cold record now read 81.4 to 83.0 dB around the whole record's 83.2 dB.
+
+**27. The model fails sndr at ss_hot: x1 clips at OTA1's half-gain swing.** OTA1 swings 125 mV per
+side to half gain at ss_hot (row ota1_swing, pending), so the model clips x1 at 0.25 V differential. The
+loop moves x1 by k1 (u - v), 0.2 V a cycle at zero input, and x1 reaches 0.33 V at zero input and
+0.35 V at -6 dBFS. Clipped, the first integrator loses charge on most peaks: 41.2 dB at -6 dBFS, a
+state clipped at every amplitude from -80 dBFS up, and a zero-input loop locked into a pattern. The clip
+rule is pessimistic against the transistors. In the loop bench at ss_hot (C6) x1 reached 0.47 V
+differential, switching transients included, with k1 fitted within 0.25 %, so OTA1 still integrates
+well past its half-gain point. With the ss_hot figures and only the swing changed, the model reads
+57.1 dB at 150 mV per side, 81.9 dB at 175 mV and 82.2 dB at 200 mV (a script on the bench's
+parameters at 17:38, 2^16 points at 1.1 kHz, before failure 26's fix). Not fixed: the cure is OTA1's
+swing, or a clip level measured where OTA1's output saturates rather than where its gain halves, which
+changes the model's definition and is left to review. sndr and model_noise stay pending.
+
+**R2's check.** The noise-only run has zero input and the generator on. Its in-band noise is read from
+the model's own bitstream, as the density from 100 Hz to 2 kHz scaled to 10 kHz, and compared with the
+noise bench's total at the same corner. The answer is not put in by the generator's scaling: the noise
+has to pass the sampling instant, the STF and the comparator, and a generator sized by the in-band value
+per sample (R2's failing case) would read 21 dB low, one added after the first integrator would be
+shaped away at low frequency. The band stops at 2 kHz because the idle loop's quantisation noise at
+zero input rises past the input noise above that. Zero-input runs of 2^18 points with four seeds, on
+hand-set parameters near tt's (a script at 17:27), read 12.7 to 15.3 uV from 100 Hz to 1 kHz, 13.4 to
+16.1 uV from 1 to 2 kHz and 14.5 to 17.6 uV from 2 to 4 kHz, against 14.1 uV put in. With 2^20 samples the estimate has about 390 independent bins,
+a spread near 0.2 dB; the bench reads 0.13 to 0.20 dB at three corners. At ss_hot the clipped loop of
+failure 27 holds a pattern with 0.6 uV in that band, and the check fails as it should.
+
+**The planted fault.** The suggested slip, Ci2 drawn as 8 units, gives k2 = 0.125 rather than 0.5, and the
+model then reads 79.1 dB at tt (a script on tt's parameters at 17:36; a2 k1 k2 = 0.5 lifts the NTF's in-band gain by 6 dB): it would not fail
+sndr. The fault is Ci2 left at the first plan's two units (0.5 pF, k2 = 0.5, the value before design
+review R5), tests/faults/sc2_ci2_first_plan.patch. The model reads k2 = 0.5 from the netlist, a2 k1 k2
+becomes 2, both states clip and sndr reads 27.0 dB at tt (signoff sim model on a patched copy of
+a488c74, 18:15 to 18:17; 27.41 dB on the 2^16-point bench before failure 26's fix, 17:38).
+
+**Records** (`make model-records`, its record step from 18:00 to 18:15 on the parameters above; `make
+model-plots` draws doc/model_spectrum.png and doc/model_sndr.png from it). Every point is a 2^18-sample
+record of the 1103.5 Hz tone after 1024 cycles of start-up, seed 1.
+
+SNDR in 10 kHz against amplitude ("clipped": a state reached its clip during the record):
+
+| dBFS | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| -80 | 10.0 | 11.3 | -1.8 (clipped) | 8.8 |
+| -60 | 28.5 | 28.3 | 7.5 (clipped) | 27.5 |
+| -40 | 49.7 | 50.3 | -2.5 (clipped) | 48.8 |
+| -20 | 69.6 | 70.0 | 27.1 (clipped) | 68.6 |
+| -10 | 79.3 | 79.5 | 37.8 (clipped) | 78.7 |
+| -6 | 82.7 | 83.2 | 41.2 (clipped) | 81.9 |
+| -3 | 84.4 (peak) | 84.0 | 46.3 (clipped) | 83.5 (peak) |
+| -2 | 83.5 | 83.4 | 47.8 (clipped) | 83.1 |
+| -1 | 79.9 | 79.5 | 49.9 (clipped, peak) | 79.7 |
+| 0 | 46.2 (clipped) | 46.2 (clipped) | 46.2 (clipped) | 46.0 (clipped) |
+
+The peak is 84.35 dB at -3 dBFS at tt, 84.22 dB at -4 dBFS at ss_cold and 83.51 dB at -3 dBFS at
+ff_hot. The dynamic range extrapolates to about 90 dB. From -1 dBFS x1 nears its clip and its gain
+falls, so the SNDR drops, and at 0 dBFS x1 clips at every corner.
+
+Overload recovery: a +2 dBFS tone for 8192 cycles (7680 to 8617 clipped states) and then -6 dBFS,
+against a run at -6 dBFS throughout with the same seed. The sinc3 words (R = 128) are back within 0.1 %
+of full scale of the undisturbed run's 254 cycles after the step at tt, ss_cold and ff_hot, which is the
+filter's own memory of about two words. At ss_hot they take 7166 cycles, since the loop keeps clipping.
+
+Spectra (doc/model_spectrum.png, tt and the worst corner, ss_hot): at tt the floor is the white input
+noise, -124 dBFS a bin (median below 3 kHz), up to a few kHz, where the shaped quantisation noise takes
+over; the largest in-band bins are that noise near 9 kHz at -108 dBFS, and no harmonic stands out. At
+ss_hot the floor sits near -81 dBFS a bin and the clipped x1 gives odd harmonics, the third at
+-57 dBFS and the fifth at -58 dBFS. The 2^18-point SNDR at
+-6 dBFS equals the bench's figure at each corner (the same record).
+
 ## Corners at their crossings
 
 `make crossings` (perf/crossings.toml, sc1 extracted) ran each block's shortest bench once at nine
@@ -482,6 +608,13 @@ Only the OTA1 swing misses, and it misses at the sign-off corners too (pending).
 run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smallest clock gap, 4.24 ns.
 
 ## Open
+
+- The model's x1 clip at ss_hot (failure 27): sndr and model_noise miss there while OTA1's swing row is
+  unmet. A clip measured where OTA1's output saturates (an extension of ota1_ac's sweep past half gain)
+  would change the model's definition and needs review first.
+- sndr_typical (stretch) reads 82.67 dB at tt against 84 dB. The quantisation noise of this NTF at
+  -6 dBFS is about 19 uV in the model without input noise (83.3 dB at ss_cold, 2^18 points), so the
+  stretch needs the NTF zero optimisation or a quieter front end; the model has no resonator path yet.
 
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
