@@ -612,9 +612,10 @@ run at the crossings (about 5 min a corner); ff at 1.32 V and -40 C has the smal
 - The model's x1 clip at ss_hot (failure 27): sndr and model_noise miss there while OTA1's swing row is
   unmet. A clip measured where OTA1's output saturates (an extension of ota1_ac's sweep past half gain)
   would change the model's definition and needs review first.
-- sndr_typical (stretch) reads 82.67 dB at tt against 84 dB. The quantisation noise of this NTF at
-  -6 dBFS is about 19 uV in the model without input noise (83.3 dB at ss_cold, 2^18 points), so the
-  stretch needs the NTF zero optimisation or a quieter front end; the model has no resonator path yet.
+- sndr_typical (stretch) reads 82.67 dB at tt against 84 dB. Without its input noise the model at tt
+  reads 84.61 dB, 16.7 uV of quantisation noise and distortion in band (a script on the bench's tt
+  parameters, 18:18, 2^18 points), so the stretch needs the NTF zero optimisation as well as a quieter
+  front end; the model has no resonator path yet.
 
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
