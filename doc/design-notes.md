@@ -527,7 +527,11 @@ loop moves x1 by k1 (u - v), 0.2 V a cycle at zero input, and x1 reaches 0.33 V 
 state clipped at every amplitude from -80 dBFS up, and a zero-input loop locked into a pattern. The clip
 rule is pessimistic against the transistors. In the loop bench at ss_hot (C6) x1 reached 0.47 V
 differential, switching transients included, with k1 fitted within 0.25 %, so OTA1 still integrates
-well past its half-gain point. With the ss_hot figures and only the swing changed, the model reads
+well past its half-gain point. Its gain curve says the same: the model bench's ota1_ac deck at ss_hot,
+run again by hand with the swing sweep written out (18:22, ota1 extracted), reads an incremental gain of
+57.2 dB at 125 mV per side, 52.8 dB at 150 mV, 47.2 dB at 175 mV, 41.3 dB at 200 mV, 31.0 dB at 250 mV
+and 22.4 dB at 300 mV, in both chopper states; the model's fitted fall gives 48.6 dB at 175 mV. With
+the ss_hot figures and only the swing changed, the model reads
 57.1 dB at 150 mV per side, 81.9 dB at 175 mV and 82.2 dB at 200 mV (a script on the bench's
 parameters at 17:38, 2^16 points at 1.1 kHz, before failure 26's fix). Not fixed: the cure is OTA1's
 swing, or a clip level measured where OTA1's output saturates rather than where its gain halves, which
