@@ -92,7 +92,7 @@ offset on a patched copy, 12:00) and is judged on offset_corners; the adder faul
 x1) read adder_w2 100 % at every corner (A, on a patched copy) and loop_w2 100 % before; the layout fault
 (a lane-table slip joining Cs1's top plates) fails LVS in the integ1 configuration (C6); the model fault
 (Ci2 left at the first plan's two units, k2 = 0.5) read sndr 27.0 dB at tt (signoff sim model on a
-patched copy, 18:15). The model's parameters, records (SNDR against amplitude, overload recovery,
+patched copy, 18:15); signoff can judge it only once sndr passes at ss_hot without it, so it is pending. The model's parameters, records (SNDR against amplitude, overload recovery,
 2^18-point spectra) and misses are in the design notes, Model. The corners at
 their crossings are in the design notes; only ota1_swing misses there too.
 
