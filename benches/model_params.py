@@ -271,10 +271,12 @@ def compile_model(model, workdir, bench=None, seed=1, name="model"):
 
 
 def verilog_number(value):
-    """An integer as such, anything else as a real literal."""
+    """An integer as such, anything else as a real literal (repr gives 0.5, 1e-12 or 128.0)."""
     if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
         return str(int(value))
-    return f"{float(value):.12g}" if "." in f"{float(value):.12g}" or "e" in f"{float(value):.12g}" else f"{float(value):.1f}"
+    if not math.isfinite(float(value)):
+        raise ModelError(f"the model cannot take the value {value}")
+    return repr(float(value))
 
 
 def run_model(model, workdir, seed=1, name="model", **bench):
