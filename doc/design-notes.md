@@ -528,7 +528,7 @@ state clipped at every amplitude from -80 dBFS up, and a zero-input loop locked 
 rule is pessimistic against the transistors. In the loop bench at ss_hot (C6) x1 reached 0.47 V
 differential, switching transients included, with k1 fitted within 0.25 %, so OTA1 still integrates
 well past its half-gain point. Its gain curve says the same: the model bench's ota1_ac deck at ss_hot,
-run again by hand with the swing sweep written out (18:22, ota1 extracted), reads an incremental gain of
+run again by hand with the swing sweep written out (18:19, ota1 extracted), reads an incremental gain of
 57.2 dB at 125 mV per side, 52.8 dB at 150 mV, 47.2 dB at 175 mV, 41.3 dB at 200 mV, 31.0 dB at 250 mV
 and 22.4 dB at 300 mV, in both chopper states; the model's fitted fall gives 48.6 dB at 175 mV. With
 the ss_hot figures and only the swing changed, the model reads
