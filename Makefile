@@ -10,6 +10,8 @@
 #   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
 #                ngspice's time points and iterations
 #   make decim   the sinc3 decimator's self-checking bench in Icarus, driven by the real-number model
+#   make agree   outside CI: the transistor modulator against its model at every corner and DC input
+#                (perf/agree.toml, twelve runs of about an hour each, six at once)
 #   make flow    the decimator through the kit's OpenROAD flow into build/flow: slack at the slow and fast
 #                corners and the routed layout's violations
 CONFIGS := signoff/filterforward.toml signoff/integ1.toml
@@ -18,7 +20,7 @@ C ?= tt
 RUNS ?= 8
 DECIM_DIR ?= build/decim
 
-.PHONY: sim test unit layout signoff bench speed crossings decim flow model-records model-plots clean
+.PHONY: sim test unit layout signoff bench speed crossings decim flow agree model-records model-plots clean
 
 sim:
 	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
@@ -84,6 +86,10 @@ decim:
 
 flow:
 	bash flow/run.sh
+
+agree:
+	signoff sim perf/agree.toml agree --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6 \
+	  --at din=-0.5,0,0.5 --out build/agree
 
 clean:
 	rm -rf build

@@ -25,14 +25,15 @@ MIM_EDGE_F = 40e-18
 OTA1_INPUT_F = 0.10e-12
 OTA2_INPUT_F = 0.04e-12
 
-# the gain level of the second point on each OTA's gain-against-swing curve, as its deck measures it
-OTA1_SECOND_POINT = ("swing55_mv", 10 ** (55 / 20))
-OTA2_SECOND_POINT = ("swing40_mv", 100.0)
+# the second point on each OTA's gain-against-swing curve, as its deck measures it: the 20 dB point, which
+# is also where the model clips, so the fitted fall spans the whole range the states can reach
+OTA1_SECOND_POINT = ("swing20_mv", 10.0)
+OTA2_SECOND_POINT = ("swing20_mv", 10.0)
 
 BLOCK_DECKS = {"ota1_ac": "benches/ota1_ac.sp", "ota2": "benches/ota2.sp", "noise": "benches/noise.sp"}
 BLOCK_FIGURES = {
-    "ota1_ac": ["gain_db", "ugf_mhz", "swing_mv", "swing55_mv"],
-    "ota2": ["gain_db", "ugf_mhz", "swing_mv", "swing40_mv"],
+    "ota1_ac": ["gain_db", "ugf_mhz", "swing_mv", "swing20_mv"],
+    "ota2": ["gain_db", "ugf_mhz", "swing_mv", "swing20_mv"],
     "noise": ["vin_uv", "flicker_uv", "total_uv"],
 }
 
@@ -230,11 +231,13 @@ def derive(blocks, caps, fclk):
         "ota1_swing_v": ota1["swing_mv"] * 1e-3,
         "ota1_fall_exponent": fall_exponent(ota1["gain_db"], ota1["swing_mv"], ota1[OTA1_SECOND_POINT[0]],
                                             OTA1_SECOND_POINT[1]),
+        "ota1_clip_v": ota1["swing20_mv"] * 1e-3,
         "ota1_ugf_hz": ota1["ugf_mhz"] * 1e6,
         "ota2_gain_db": ota2["gain_db"],
         "ota2_swing_v": ota2["swing_mv"] * 1e-3,
         "ota2_fall_exponent": fall_exponent(ota2["gain_db"], ota2["swing_mv"], ota2[OTA2_SECOND_POINT[0]],
                                             OTA2_SECOND_POINT[1]),
+        "ota2_clip_v": ota2["swing20_mv"] * 1e-3,
         "ota2_ugf_hz": ota2["ugf_mhz"] * 1e6,
         **{name: caps[name] for name in ("cs1", "ci1", "cs2", "ci2", "cu", "c1", "c2", "csum_parasitic")},
         "beta1": beta1,

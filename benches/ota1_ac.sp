@@ -1,7 +1,8 @@
 ota1_ac: open-loop response and swing of ota1 under its integration-phase network, both chopper states
 * Loop broken at the OTA input: sc1 held in phase 2 with D = 1, its virtual grounds loaded by a copy of
 * ota1's input chopper and pair. A(f) = v(outp,outn)/v(inp,inn); swing per side where the incremental
-* gain of a second copy (output forced by a DC loop) falls to half. Each figure is the worse state's.
+* gain of a second copy (output forced by a DC loop) falls to half, to 55 dB and to 20 dB (swing20_mv,
+* the model's clip). Each figure is the worse state's.
 .include ../cells/ota1.sp
 .include ../cells/sccmfb.sp
 .include ../cells/bias.sp
@@ -102,28 +103,33 @@ foreach st 0 1
   let cmerr = 1000*(v(cmg)-v(vbn))
   echo "cm_err_mv_$st = $&cmerr"
   * swing: two sweeps from the balanced point outwards
-  dc vt 0 0.8 0.005
+  dc vt 0 1.2 0.005
   let vod = v(op2,on2)
   let ainc = deriv(vod)/deriv(v(vid))
   let half = ainc[1]/2
   meas dc vhi when ainc=half cross=1
   meas dc vhf when ainc=562.3 cross=1
+  meas dc vh20 when ainc=10 cross=1
   set vvhi = "$&vhi"
   set vvhf = "$&vhf"
-  dc vt 0 -0.8 -0.005
+  set vvh20 = "$&vh20"
+  dc vt 0 -1.2 -0.005
   let vod = v(op2,on2)
   let ainc = deriv(vod)/deriv(v(vid))
   let half = ainc[1]/2
   meas dc vlo when ainc=half cross=1
   meas dc vlf when ainc=562.3 cross=1
+  meas dc vl20 when ainc=10 cross=1
   let swp = 500*$vvhi
   let swn = -500*vlo
   let sw = min(swp, swn)
   let sw55 = 500*min($vvhf, -vlf)
+  let sw20 = 500*min($vvh20, -vl20)
   echo "swing_pos_mv_$st = $&swp"
   echo "swing_neg_mv_$st = $&swn"
   set s$st = "$&sw"
   set f$st = "$&sw55"
+  set t$st = "$&sw20"
   * open-loop response
   ac dec 40 1 1g
   let a = v(outp,outn)/v(inp,inn)
@@ -149,10 +155,12 @@ let ugf_mhz = min($u0, $u1)
 let pm_deg = min($m0, $m1)
 let swing_mv = min($s0, $s1)
 let swing55_mv = min($f0, $f1)
+let swing20_mv = min($t0, $t1)
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 echo "swing_mv = $&swing_mv"
 echo "swing55_mv = $&swing55_mv"
+echo "swing20_mv = $&swing20_mv"
 .endc
 .end

@@ -1,7 +1,8 @@
 ota2: OTA2 output swing per side, DC gain, UGF and phase margin under its integration-phase load
 * Swing: X2's differential output is forced by a DC feedback (vid = 100 (vt - vod)) and swept; swing_mv
 * is the smaller of swing_pos_mv and swing_neg_mv, the output per side where d(vod)/d(vid) has fallen to
-* half its value at vod = 0, and swing40_mv where it falls to 40 dB.
+* half its value at vod = 0, swing40_mv where it falls to 40 dB and swing20_mv where it falls to 20 dB
+* (the model's clip).
 * Gain: X1 with the loop broken between sc2 and ota2, sc2 and the CMFB in phase 2, the adder in its
 * phase-2 state on x2, and the virtual grounds loaded by a copy of OTA2's tail and pair.
 * cm_err_mv = cmg - vbn, the output common-mode error that the SC CMFB settles to.
@@ -75,7 +76,7 @@ echo "cm_err_mv = $&cmerr"
 print v(outp) v(outn) v(x1.f1) v(x1.pl) v(x1.ts) v(cmg) v(vbn) v(vbnc) v(vcmi) v(vgp) v(vgn)
 
 * swing: two sweeps from the balanced point outwards (a sweep started in saturation fails to converge)
-dc vt 0 0.8 0.005
+dc vt 0 1.2 0.005
 let vod = v(op2,on2)
 let ainc = deriv(vod)/deriv(v(vid))
 let a0 = ainc[1]
@@ -83,8 +84,9 @@ let half = a0/2
 let vopp = v(op2)
 meas dc vhi when ainc=half cross=1
 meas dc vhf when ainc=100 cross=1
+meas dc vh20 when ainc=10 cross=1
 meas dc outp_hi_v find vopp when ainc=half cross=1
-dc vt 0 -0.8 -0.005
+dc vt 0 -1.2 -0.005
 let vod = v(op2,on2)
 let ainc = deriv(vod)/deriv(v(vid))
 let a0n = ainc[1]
@@ -92,17 +94,20 @@ let half = a0n/2
 let vopp = v(op2)
 meas dc vlo when ainc=half cross=1
 meas dc vlf when ainc=100 cross=1
+meas dc vl20 when ainc=10 cross=1
 meas dc outp_lo_v find vopp when ainc=half cross=1
 let swing_neg_mv = -1000*vlo/2
 let swing_pos_mv = 1000*dc1.vhi/2
 let swing_mv = min(swing_neg_mv, swing_pos_mv)
 let swing40_mv = 1000*min(dc1.vhf, -vlf)/2
+let swing20_mv = 1000*min(dc1.vh20, -vl20)/2
 let a0_db = db(dc1.a0)
 echo "a0_dc_db = $&a0_db"
 echo "swing_pos_mv = $&swing_pos_mv"
 echo "swing_neg_mv = $&swing_neg_mv"
 echo "swing_mv = $&swing_mv"
 echo "swing40_mv = $&swing40_mv"
+echo "swing20_mv = $&swing20_mv"
 
 * gain, UGF and phase margin
 ac dec 40 1 1g

@@ -1,19 +1,21 @@
 `timescale 1ns/1ps
 // Real-number model of the filterforward modulator, written as its loop filter. Each integrator is
 // H(z) = g z^-1 / (1 - p z^-1), with the pole p set by the OTA's gain A at its present output and the gain
-// g by the capacitor ratio k, the gain error and the settling of one phase; outputs clip at the OTA's
-// swing. The comparator takes the sign of the passive sum u Cu + x1 C1 + x2 C2, and the input-referred
+// g by the capacitor ratio k, the gain error and the settling of one phase; outputs clip where the OTA's
+// gain has fallen to 20 dB. The comparator takes the sign of the passive sum u Cu + x1 C1 + x2 C2, and the input-referred
 // noise is drawn once a sample, white at fs.
 module filterforward_rnm #(
   // OTA1: gain, its fall with output swing, speed (defaults: the model bench's figures at tt)
   parameter real ota1_gain_db = 67.3,
   parameter real ota1_swing_v = 0.241,        // per side, where the incremental gain falls to half
   parameter real ota1_fall_exponent = 7.9,    // A = A0 / (1 + (|x| / (2 swing))^n)
+  parameter real ota1_clip_v = 0.396,         // per side, where the incremental gain falls to 20 dB
   parameter real ota1_ugf_hz = 28.9e6,
   // OTA2
   parameter real ota2_gain_db = 48.5,
   parameter real ota2_swing_v = 0.280,
   parameter real ota2_fall_exponent = 8.8,
+  parameter real ota2_clip_v = 0.402,
   parameter real ota2_ugf_hz = 45.3e6,
   // capacitors per side, farad
   parameter real cs1 = 1.0e-12,
@@ -48,8 +50,12 @@ module filterforward_rnm #(
   localparam real SETTLED2 = 1.0 - $exp(-beta2 * 2.0 * PI * ota2_ugf_hz * settle_s);
   localparam real A1 = 10.0 ** (ota1_gain_db / 20.0);
   localparam real A2 = 10.0 ** (ota2_gain_db / 20.0);
-  localparam real X1_MAX = 2.0 * ota1_swing_v;
-  localparam real X2_MAX = 2.0 * ota2_swing_v;
+  localparam real X1_HALF = 2.0 * ota1_swing_v;
+  localparam real X2_HALF = 2.0 * ota2_swing_v;
+  // The states clip where the OTA's gain is down to 20 dB, not at its half-gain swing: between the two
+  // the integrator only leaks more, as gain_at gives, and the transistors' loop runs there at ss_hot.
+  localparam real X1_MAX = 2.0 * ota1_clip_v;
+  localparam real X2_MAX = 2.0 * ota2_clip_v;
   localparam real CSUM = cu + c1 + c2 + csum_parasitic;
   localparam real SIGMA = $sqrt(noise_thermal_v ** 2 + noise_flicker_v ** 2) * $sqrt(osr);
 
@@ -91,8 +97,8 @@ module filterforward_rnm #(
       decision = y > 0.0;
       v = decision ? vrefp - vrefn : vrefn - vrefp;
 
-      a1_now = gain_at(A1, x1, X1_MAX, ota1_fall_exponent);
-      a2_now = gain_at(A2, x2, X2_MAX, ota2_fall_exponent);
+      a1_now = gain_at(A1, x1, X1_HALF, ota1_fall_exponent);
+      a2_now = gain_at(A2, x2, X2_HALF, ota2_fall_exponent);
       x1_next = pole(a1_now, K1) * x1 + step_gain(a1_now, K1, SETTLED1) * (u - v);
       x2_next = pole(a2_now, K2) * x2 + step_gain(a2_now, K2, SETTLED2) * x1;
 

@@ -104,7 +104,7 @@ class ModelRunTest(unittest.TestCase):
             model_params.weighted_mean(bits[:100])
 
     def test_clipping_is_counted(self):
-        _, states = model_params.run_model({"ota1_swing_v": 0.05}, self.folder, name="clip", din=0.5, cycles=300)
+        _, states = model_params.run_model({"ota1_clip_v": 0.05}, self.folder, name="clip", din=0.5, cycles=300)
         self.assertGreater(states["clips1"], 0)
         self.assertAlmostEqual(states["x1_peak"], 0.1, places=6)
 
