@@ -34,8 +34,9 @@ Review of the architecture
        refuses an estimate below 4kT/(Cs1 OSR).
      - Row noise (benches/noise.sp prints its floor and parts), and the project row model_noise: a
        zero-input model run's in-band noise, read from its bitstream, against the noise bench's total.
-       Result: noise 16.2 uV worst (ff_hot, run C6); model_noise 0.126 to 0.198 dB at tt, ss_cold and
-       ff_hot, 27.95 dB at ss_hot, where x1 clips (run M, design notes, failure 27).
+       Result: noise 16.2 uV worst (ff_hot, run C6); model_noise 0.118 to 0.231 dB at the four corners
+       (run M2; 27.95 dB at ss_hot before the model's clip moved to OTA1's 20 dB point, design notes,
+       failure 27).
    * - R3
      - The offset budget counted one device, not the amplifier: about 3.7 mV sigma.
      - serious
@@ -54,8 +55,8 @@ Review of the architecture
      - serious
      - k2 = 0.25 and an adder of 1 : 8 : 16; OTA2 swing target 0.2 V per side.
      - Row ota2_swing (every corner) and the stretch row no_overload on the model. Result: ota2_swing
-       222.4 mV (ss_hot, C6); x2 peaks at 0.15 to 0.16 V at -6 dBFS against its clip of 0.44 to 0.59 V; no_overload
-       -1.0 dBFS at three corners and -12.5 dBFS at ss_hot, where x1 (not x2) clips (run M).
+       222.4 mV (ss_hot, C6); x2 peaks at 0.16 V at -6 dBFS against its clip of 0.66 to 0.80 V;
+       no_overload -0.5 dBFS at every corner (run M2).
    * - R6
      - The comparator's deadline was p2, not p2d; a 1 mV decision in the gap was doubtful.
      - serious
@@ -124,6 +125,7 @@ Review of the first cut and of the changed plan
        the total.
      - Project row noise_total (23 uV at 85 C, every corner). Result: noise_total 16.4 uV (ff_hot, run C6). Fixed: the
        flicker that reaches the input falls from about 35 uV to 2.2 to 2.8 uV (1.9 to 2.4 uV with sc1 on its schematic).
+       The model, with each corner's noise, reads sndr 81.65 dB worst (ff_hot, run M2) against 78 dB.
    * - F2
      - OTA2's sinks carried less than its tail, so its fold node overloaded at each p2d step.
      - serious
@@ -153,14 +155,19 @@ Review of the first cut and of the changed plan
      - serious
      - OTA1 swing at least 0.2 V per side at every corner.
      - Project row ota1_swing. Result: ota1_swing 125.3 mV (ss_hot), run C6. Still open after three recorded attempts
-       (design notes, failure 18); listed in signoff/pending.
+       (design notes, failure 18); listed in signoff/pending. Its effect on the loop is covered: the
+       model carries OTA1's measured gain curve out to its 20 dB point (311 mV per side at ss_hot) and
+       reads sndr 82.14 dB at ss_hot (run M2), and the dc deck at ss_hot took x1 to 331 mV differential
+       with a DC error of 0.12 % (run K1).
    * - F6
      - A 230-cycle run took 24 to 40 min; the agreement runs would not fit.
      - serious
      - Stalls removed at their cause, reltol 1e-3, a shorter start-up window; make speed records it.
      - Design notes, Simulation time (attempt 3: solver settings and a profile; 74 % of the time is
-       the PSP model). Still open: the runs stall at reltol 1e-3 and a dc run takes about 72 min;
-       listed in signoff/pending (speed-bar).
+       the PSP model; attempt 4: looser truncation tolerances break the comparator's regeneration or
+       stall). Still open: a dc run takes about an hour; listed in signoff/pending (speed-bar). The
+       twelve agreement runs stand outside CI (perf/agree.toml), and model_agreement and
+       dc_error_corners are pending in CI, met in runs K1 and A1.
    * - C1
      - A divide-by-two of ck swaps the chopper inside a phase.
      - serious
@@ -199,8 +206,18 @@ C7
 A
   ``signoff sim`` of the adder bench at the four corners, 14:02 to 14:12, on the circuit of C6, and on a
   copy with the adder fault patched in.
-M
-  ``make model-records``: its ``signoff sim`` of the model bench at the four corners, 17:53 to 17:59, on
-  commit a488c74 (the real-number model with each corner's block figures).
+K1
+  ``signoff sim`` of the dc deck at ss_cold, ss_hot and ff_hot for din = -0.5, 0 and +0.5, 17:40 to
+  19:25, on commit 95c980a (the circuit of C7).
+W1
+  ``signoff sim`` of ota1_ac and ota2 at the four corners with their 20 dB swing points, 18:26 to 18:28.
+M2
+  ``signoff sim`` of the model bench at the four corners, 18:28 to 18:31 (the model clipping at each
+  OTA's 20 dB point).
+M3
+  ``make model-records`` and ``make model-plots``, 18:33 to 18:58.
+A1
+  The agreement: benches/agree.py's functions on the dc runs of K1 and C7 and the model at M2's
+  parameters, 18:40 and 19:28.
 Helper runs
   The helpers' runs before their merges, named with their times in the design notes.

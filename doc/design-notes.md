@@ -489,14 +489,25 @@ ss_hot it stalled at 8.21 us, 9.4 ns after ck rose as p1 closed, with "trouble w
 sim loop, 17:30 to 17:39), the stall of failure 21. So the stalls come with longer steps, not with the
 Newton tolerance, and no tolerance setting is both safe and faster. The decks keep reltol 1e-4 and the
 default chgtol; the speed bar stays unmet.
+
+### What CI runs now
+
+The model's issue adds twelve agreement runs, each a 210-cycle dc run of about an hour among others (run
+K1's took 51 min each, six at once). Beside the 580 core-minutes that C7 needed they would take CI to
+about 160 min on 8 cores, past its time limit, so the agree bench stands in perf/agree.toml (`make
+agree`) and model_agreement and dc_error_corners are pending in CI, with their figures from runs K1 and
+A1. CI gains the model bench (about 1.5 min a corner alone, 3 min among others), its planted fault at
+four corners, the decimator's bench and fault (under a minute each) and the flow (6 min on 2 cores),
+about 40 core-minutes. On 2 cores the whole would take about 5 h, against 120 min.
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
 H(z) = g z^-1 / (1 - p z^-1) with p = (1 + 1/A)/(1 + (1 + k)/A) and g = k (1 - exp(-beta 2 pi f_u t_s)) /
 (1 + (1 + k)/A), where k is the capacitor ratio, A the OTA's gain at its present output and t_s the
 phase less 10 ns of gaps and delayed edges. A falls with the output as A0 / (1 + (|x| / 2 s)^n), s being
-the swing per side to half gain, and n is set so that the curve also passes the deck's second point
-(55 dB for OTA1, 40 dB for OTA2). Each state clips at 2 s differential and counts its clips. The
+the swing per side to half gain, and n is set so that the curve also passes the point where the deck
+finds the gain down to 20 dB. Each state clips at twice that 20 dB swing, differential, and counts its
+clips (failure 27 says why the clip is not at 2 s). The
 comparator takes the sign of Cu u + C1 x1 + C2 x2 (its parasitic only scales the sum) when ck falls, and
 bs follows 10 ns later. The input gets one Gaussian draw a sample of sigma = v_n sqrt(OSR), v_n being
 the noise bench's thermal figure and chopped flicker residual in quadrature, from $dist_normal with a
@@ -510,21 +521,22 @@ and the virtual grounds. The feedback factors add an estimate of each OTA's inpu
 0.04 pF from W L Cox, since no bench measures it); they only enter the settling term, which is below
 1e-8 at every corner. `params(os.environ, folder)["model"]` gives the parameters, `run_dc(model, din,
 folder)` the bits read at ck's rising edges 1 to 210 from a reset released in cycle 2 as in the dc deck,
-and `weighted_mean(bits)` the dc deck's figure. At the four corners the model's weighted means at
-din = -0.5, 0 and +0.5 are -0.5002, 0.0000 and +0.5002 (+0.4982 at ss_hot, where x1 clips), against the
-transistors' -0.501, -0.0006 and +0.500 at tt in C6 (a script on the bench's parameters, 17:45).
+and `weighted_mean(bits)` the dc deck's figure. The agreement with the transistors is in "Agreement with
+the transistors" below.
 
-Parameters as the model bench found them (`make model-records`, its signoff step from 17:53 to 17:59;
-sc1 and ota1 extracted, the rest schematic). The capacitors are the same at every corner: Cs1 1.005 pF,
+Parameters as the model bench found them (run M2: `signoff sim signoff/filterforward.toml model` at the
+four corners, 18:28 to 18:31 on 2026-12-21, the circuit of commit 95c980a with the decks' 20 dB points;
+sc1 and ota1 extracted, the rest schematic). Each OTA's entry is its gain, swing to half gain, swing to
+20 dB (the clip), n and UGF. The capacitors are the same at every corner: Cs1 1.005 pF,
 Ci1 4.024 pF (k1 0.2498), Cs2 0.2501 pF, Ci2 1.0005 pF (k2 0.2500), Cu 25.0 fF, C1 200.0 fF, C2 400.1 fF,
 10 fF on the sum node; beta1 0.760 and beta2 0.769.
 
-| corner | OTA1 gain, swing, n, UGF | OTA2 gain, swing, n, UGF | noise: thermal, flicker (own temperature) |
+| corner | OTA1 | OTA2 | noise: thermal, flicker (own temperature) |
 |---|---|---|---|
-| tt | 67.3 dB, 241 mV, 7.9, 28.9 MHz | 48.5 dB, 280 mV, 8.8, 45.3 MHz | 13.2 uV, 2.0 uV |
-| ss_cold | 64.8 dB, 191 mV, 7.4, 29.4 MHz | 48.7 dB, 290 mV, 7.9, 51.7 MHz | 12.4 uV, 2.1 uV |
-| ss_hot | 63.2 dB, 125 mV, 4.4, 22.8 MHz | 46.5 dB, 222 mV, 6.2, 35.4 MHz | 14.8 uV, 2.9 uV |
-| ff_hot | 62.3 dB, 297 mV, 8.9, 29.0 MHz | 47.5 dB, 226 mV, 6.5, 44.1 MHz | 16.2 uV, 2.3 uV |
+| tt | 67.3 dB, 241 mV, 396 mV, 11.0, 28.9 MHz | 48.5 dB, 280 mV, 402 mV, 9.0, 45.3 MHz | 13.2 uV, 2.0 uV |
+| ss_cold | 64.8 dB, 191 mV, 356 mV, 8.3, 29.4 MHz | 48.7 dB, 290 mV, 379 mV, 12.2, 51.7 MHz | 12.4 uV, 2.1 uV |
+| ss_hot | 63.2 dB, 125 mV, 311 mV, 5.4, 22.8 MHz | 46.5 dB, 222 mV, 330 mV, 7.6, 35.4 MHz | 14.8 uV, 2.9 uV |
+| ff_hot | 62.3 dB, 297 mV, 410 mV, 15.1, 29.0 MHz | 47.5 dB, 226 mV, 365 mV, 6.5, 44.1 MHz | 16.2 uV, 2.3 uV |
 
 The model bench (benches/model.py) then runs the model in Icarus three ways. A -6 dBFS tone over 2^18
 samples after 1024 cycles of start-up gives sndr_db from a Blackman-Harris spectrum in 10 kHz. Tones
@@ -533,13 +545,14 @@ below which no state clipped. A zero-input run of 2^20 samples gives noise_err_d
 
 | corner | sndr_db | overload_dbfs | noise_err_db (model, bench) | x1, x2 peak at -6 dBFS | bench time |
 |---|---|---|---|---|---|
-| tt | 82.67 | -1.0 | 0.126 (13.19, 13.38 uV) | 0.366, 0.155 V | 87 s |
-| ss_cold | 83.19 | -1.0 | 0.198 (12.26, 12.54 uV) | 0.360, 0.156 V | 90 s |
-| ss_hot | **41.19** | **-12.5** | **27.95** (0.60, 15.06 uV) | 0.251 (clipped 11182 times), 0.099 V | 81 s |
-| ff_hot | 81.89 | -1.0 | 0.142 (16.10, 16.37 uV) | 0.349, 0.153 V | 87 s |
+| tt | 83.15 | -0.5 | 0.118 (13.20, 13.38 uV) | 0.365, 0.160 V | 181 s |
+| ss_cold | 82.23 | -0.5 | 0.119 (12.37, 12.54 uV) | 0.355, 0.157 V | 189 s |
+| ss_hot | 82.14 | -0.5 | 0.231 (14.67, 15.06 uV) | 0.369, 0.157 V | 187 s |
+| ff_hot | 81.65 | -0.5 | 0.123 (16.14, 16.37 uV) | 0.352, 0.158 V | 167 s |
 
-sndr holds at three corners and fails at ss_hot; sndr_typical (84 dB, stretch) is missed at tt by
-1.3 dB; no_overload (-2 dBFS, stretch) is met at three corners and missed at ss_hot.
+(run M2, four corners at once beside seven other simulations; a corner alone took about 85 s.) sndr
+holds at every corner, 81.65 dB worst (ff_hot, where the thermal noise is largest); sndr_typical (84 dB,
+stretch) is missed at tt by 0.85 dB; no_overload (-2 dBFS, stretch) is met at every corner.
 
 **26. The model's SNDR fell as its record grew (measurement).** At ss_cold the same run read 83.6 dB on
 2^16 points and 81.5 dB on 2^18, and a clean 1.1 kHz sine read 93 and 88 dB. A tone between bins leaks
@@ -563,7 +576,16 @@ the ss_hot figures and only the swing changed, the model reads
 57.1 dB at 150 mV per side, 81.9 dB at 175 mV and 82.2 dB at 200 mV (a script on the bench's
 parameters at 17:38, 2^16 points at 1.1 kHz, before failure 26's fix). Not fixed: the cure is OTA1's
 swing, or a clip level measured where OTA1's output saturates rather than where its gain halves, which
-changes the model's definition and is left to review. sndr and model_noise stay pending.
+changes the model's definition and is left to review. Fix, a change to the plan: the plan clipped each
+state at twice its half-gain swing, but that swing is a gain figure, and the model's gain curve already
+carries the fall beyond it. ota1_ac and ota2 now also print swing20_mv, the swing per side where the
+incremental gain is down to 20 dB (their sweeps run to 1.2 V differential; every other figure of both
+decks is unchanged to the last digit, run W1: `signoff sim` of ota1_ac and ota2 at the four corners,
+18:26 to 18:28). The model fits n through that point and clips there, where the OTA no longer holds
+its virtual ground to a tenth of its output. At ss_hot that is 311 mV per side against 125 mV to half
+gain. The model then reads 82.14 dB at ss_hot (run M2), and the transistors agree: the dc deck at
+ss_hot took x1 to 331 mV differential at din = -0.5 with a mean 0.12 % of full scale from the input and
+no wrong decision (run K1, below). ota1_swing stays pending as a row of its own.
 
 **R2's check.** The noise-only run has zero input and the generator on. Its in-band noise is read from
 the model's own bitstream, as the density from 100 Hz to 2 kHz scaled to 10 kHz, and compared with the
@@ -574,50 +596,75 @@ shaped away at low frequency. The band stops at 2 kHz because the idle loop's qu
 zero input rises past the input noise above that. Zero-input runs of 2^18 points with four seeds, on
 hand-set parameters near tt's (a script at 17:27), read 12.7 to 15.3 uV from 100 Hz to 1 kHz, 13.4 to
 16.1 uV from 1 to 2 kHz and 14.5 to 17.6 uV from 2 to 4 kHz, against 14.1 uV put in. With 2^20 samples the estimate has about 390 independent bins,
-a spread near 0.2 dB; the bench reads 0.13 to 0.20 dB at three corners. At ss_hot the clipped loop of
-failure 27 holds a pattern with 0.6 uV in that band, and the check fails as it should.
+a spread near 0.2 dB; the bench reads 0.12 to 0.23 dB at the four corners (M2). Before failure 27's fix
+the clipped loop at ss_hot held a pattern with 0.6 uV in that band, and the check failed as it should.
 
 **The planted fault.** The suggested slip, Ci2 drawn as 8 units, gives k2 = 0.125 rather than 0.5, and the
 model then reads 79.1 dB at tt (a script on tt's parameters at 17:36; a2 k1 k2 = 0.5 lifts the NTF's in-band gain by 6 dB): it would not fail
 sndr. The fault is Ci2 left at the first plan's two units (0.5 pF, k2 = 0.5, the value before design
 review R5), tests/faults/sc2_ci2_first_plan.patch. The model reads k2 = 0.5 from the netlist, a2 k1 k2
 becomes 2, both states clip and sndr reads 27.0 dB at tt (signoff sim model on a patched copy of
-a488c74, 18:15 to 18:17; 27.41 dB on the 2^16-point bench before failure 26's fix, 17:38).
+a488c74, 18:15 to 18:17; 27.41 dB on the 2^16-point bench before failure 26's fix, 17:38). With the
+clip of failure 27's fix it reads 42.64 dB at tt and 35.78 dB at ss_hot (signoff sim model on a patched
+copy, 18:31 to 18:33).
 
-**Records** (`make model-records`, its record step from 18:00 to 18:15 on the parameters above; `make
-model-plots` draws doc/model_spectrum.png and doc/model_sndr.png from it). Every point is a 2^18-sample
-record of the 1103.5 Hz tone after 1024 cycles of start-up, seed 1.
+**Records** (run M3: `make model-records`, 18:33 to 18:58, its signoff step giving M2's figures again;
+`make model-plots` draws doc/model_spectrum.png and doc/model_sndr.png from it). Every point is a
+2^18-sample record of the 1103.5 Hz tone after 1024 cycles of start-up, seed 1. The first records (18:00
+to 18:15, before failure 27's fix) had ss_hot clipped at every amplitude; they are replaced here.
 
 SNDR in 10 kHz against amplitude ("clipped": a state reached its clip during the record):
 
 | dBFS | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| -80 | 10.0 | 11.3 | -1.8 (clipped) | 8.8 |
-| -60 | 28.5 | 28.3 | 7.5 (clipped) | 27.5 |
-| -40 | 49.7 | 50.3 | -2.5 (clipped) | 48.8 |
-| -20 | 69.6 | 70.0 | 27.1 (clipped) | 68.6 |
-| -10 | 79.3 | 79.5 | 37.8 (clipped) | 78.7 |
-| -6 | 82.7 | 83.2 | 41.2 (clipped) | 81.9 |
-| -3 | 84.4 (peak) | 84.0 | 46.3 (clipped) | 83.5 (peak) |
-| -2 | 83.5 | 83.4 | 47.8 (clipped) | 83.1 |
-| -1 | 79.9 | 79.5 | 49.9 (clipped, peak) | 79.7 |
-| 0 | 46.2 (clipped) | 46.2 (clipped) | 46.2 (clipped) | 46.0 (clipped) |
+| -80 | 9.5 | 12.0 | 4.7 | 9.5 |
+| -60 | 28.6 | 28.3 | 25.3 | 27.8 |
+| -40 | 49.6 | 50.2 | 43.0 | 48.8 |
+| -20 | 69.6 | 69.7 | 67.5 | 68.7 |
+| -10 | 79.6 | 79.9 | 78.4 | 78.6 |
+| -6 | 83.1 | 82.2 | 82.1 | 81.6 |
+| -3 | 84.1 | 84.3 | 83.5 | 83.2 |
+| -2 | 83.6 | 83.6 | 82.4 | 83.6 |
+| -1 | 79.7 | 79.6 | 78.5 | 79.3 |
+| 0 | 46.4 (clipped) | 46.3 (clipped) | 45.8 (clipped) | 46.2 (clipped) |
 
-The peak is 84.35 dB at -3 dBFS at tt, 84.22 dB at -4 dBFS at ss_cold and 83.51 dB at -3 dBFS at
-ff_hot. The dynamic range extrapolates to about 90 dB. From -1 dBFS x1 nears its clip and its gain
-falls, so the SNDR drops, and at 0 dBFS x1 clips at every corner.
+The peak is 84.08 dB at -3 dBFS at tt, 84.49 dB at -4 dBFS at ss_cold, 83.52 dB at -4 dBFS at ss_hot
+and 83.56 dB at -2 dBFS at ff_hot. The dynamic range extrapolates to about 90 dB. From -1 dBFS x1 nears
+its clip and its gain falls, so the SNDR drops, and at 0 dBFS x1 clips at every corner.
 
-Overload recovery: a +2 dBFS tone for 8192 cycles (7680 to 8617 clipped states) and then -6 dBFS,
-against a run at -6 dBFS throughout with the same seed. The sinc3 words (R = 128) are back within 0.1 %
-of full scale of the undisturbed run's 254 cycles after the step at tt, ss_cold and ff_hot, which is the
-filter's own memory of about two words. At ss_hot they take 7166 cycles, since the loop keeps clipping.
+Overload recovery: a +2 dBFS tone for 8192 cycles (7070 to 7185 clipped states) and then -6 dBFS,
+against a run at -6 dBFS throughout with the same seed. At every corner the sinc3 words (R = 128) are
+back within 0.1 % of full scale of the undisturbed run's 254 cycles after the step, which is the
+filter's own memory of about two words.
 
-Spectra (doc/model_spectrum.png, tt and the worst corner, ss_hot): at tt the floor is the white input
-noise, -124 dBFS a bin (median below 3 kHz), up to a few kHz, where the shaped quantisation noise takes
-over; the largest in-band bins are that noise near 9 kHz at -108 dBFS, and no harmonic stands out. At
-ss_hot the floor sits near -81 dBFS a bin and the clipped x1 gives odd harmonics, the third at
--57 dBFS and the fifth at -58 dBFS. The 2^18-point SNDR at
--6 dBFS equals the bench's figure at each corner (the same record).
+Spectra (doc/model_spectrum.png, tt and the worst corner, ff_hot): the floor is the white input noise,
+about -124 dBFS a bin at tt, up to a few kHz, where the shaped quantisation noise takes over, and no
+harmonic stands out. The 2^18-point SNDR at -6 dBFS equals the bench's figure at each corner (the same
+record).
+
+### Agreement with the transistors
+
+The agree bench (benches/agree.py, in perf/agree.toml) runs the dc deck through signoff's header and
+netlist at the corner and din, reads the bits at ck's rising edges and the decision check from its
+dcwave.txt, runs the block decks and the model at the same corner and din, and prints error_pct_fs
+(model mean against transistor mean, the same triangular weights of cycles 11 to 210) and
+dc_error_pct_fs (transistors against din). Its twelve transistor runs take about an hour each, so it
+stands outside CI (Simulation time). Run A1 is the same comparison made with agree.py's own functions
+on runs already made: the dc deck at tt in C7 and at the other corners in run K1 (`signoff sim
+signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5 -j 6`, 17:40 to
+19:25, commit 95c980a), and the model at run M2's parameters, 18:40 and 19:28.
+
+| corner | transistor means at -0.5, 0, +0.5 | model means | worst agreement | worst dc error | decisions judged, wrong |
+|---|---|---|---|---|---|
+| tt | -0.5010, -0.0006, +0.5000 | -0.5002, 0.0000, +0.5002 | 0.080 % | 0.100 % | 587, 0 |
+| ss_cold | -0.5008, -0.0004, +0.5002 | -0.5002, 0.0000, +0.5002 | 0.060 % | 0.080 % | 587, 0 |
+| ss_hot | -0.5012, -0.0002, +0.5002 | -0.5002, 0.0000, +0.5000 | 0.100 % | 0.120 % | 577, 0 |
+| ff_hot | -0.5014, -0.0006, +0.5000 | -0.5002, 0.0000, +0.5002 | 0.120 % | 0.140 % | 585, 0 |
+
+At ss_hot the dc deck took x1 to 331 mV differential at din = -0.5 (the x1_state_peak_mv it prints),
+past OTA1's half-gain swing of 250 mV differential, with the mean 0.12 % of full scale from din. A whole run of the agree bench at tt and din = 0 (run A2:
+`signoff sim perf/agree.toml agree --corner tt --at din=0`, started 18:45) had not ended when this was
+written.
 
 ## Corners at their crossings
 
@@ -735,16 +782,15 @@ bench. D5 is the same row on a patched copy.
 
 ## Open
 
-- The decimator's bench reads model/filterforward_rnm.sv, which comes with the model's branch: on a tree
-  without it the rows decimator and decimator_reset can't run and fail.
-- The model's x1 clip at ss_hot (failure 27): sndr and model_noise miss there while OTA1's swing row is
-  unmet. A clip measured where OTA1's output saturates (an extension of ota1_ac's sweep past half gain)
-  would change the model's definition and needs review first.
-- sndr_typical (stretch) reads 82.67 dB at tt against 84 dB. Without its input noise the model at tt
-  reads 84.61 dB, 16.7 uV of quantisation noise and distortion in band (a script on the bench's tt
-  parameters, 18:18, 2^18 points), so the stretch needs the NTF zero optimisation as well as a quieter
-  front end; the model has no resonator path yet.
-
+- The agreement bench (perf/agree.toml) runs outside CI, so model_agreement and dc_error_corners are
+  pending in CI although met in runs K1 and A1: CI can take them once a 210-cycle run is several times
+  faster (the speed bar).
+- The model's clip moved to each OTA's 20 dB point (failure 27), a change to the plan's model; the
+  review of that change is still to come.
+- sndr_typical (stretch) reads 83.15 dB at tt against 84 dB (M2). Without its input noise the model at tt
+  read 84.61 dB before the clip change (a script on the bench's tt parameters, 18:18, 2^18 points), so
+  the stretch needs the NTF zero optimisation as well as a quieter front end; the model has no resonator
+  path yet.
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles) and

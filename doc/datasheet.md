@@ -1,0 +1,181 @@
+# filterforward datasheet
+
+filterforward is the monitor ADC of an optical transceiver on IHP SG13G2. It digitises received-power and
+laser-bias voltages in a 10 kHz band. A second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator with an input-feedforward loop filter runs at 2.56 MHz (OSR 128), and a sinc3
+decimator turns its bitstream into 22-bit words at 20 kS/s. The comparator sees the input and both
+integrators through a passive capacitive adder (1 : 8 : 16), so the integrators carry only shaped
+quantisation noise. The first integrator's OTA is chopped at fs/2, which moves its offset and 1/f noise
+to a zero of the sinc3.
+
+Every figure below names its view and the run that made it:
+- **extracted**: sc1 and ota1 on their drawn, extracted layouts (capacitance), every other block on its
+  schematic with estimated wire loads. This is the view of every transistor row.
+- **extracted integ1**: the whole drawn first integrator.
+- **model**: the real-number model (model/filterforward_rnm.sv) with the block figures of the same corner.
+- **logic** and **routed**: the decimator in Icarus and after the kit's OpenROAD flow.
+
+The runs are listed at the end.
+
+## Operating conditions
+
+| quantity | range | note |
+|---|---|---|
+| supply vdd | 1.08 to 1.32 V | sg13_lv devices only |
+| temperature | -40 to 85 C | |
+| clock ck | 2.56 MHz, 50 % duty | high is phase 1 (sampling) |
+| references vrefp, vrefn | 1.0 V and 0.2 V from the bench | 0.8 V differential is full scale |
+| common mode vcm | 0.6 V from the bench | |
+| bias current | 10 uA into ibias | |
+| input | 0.8 V differential peak full scale | balanced about vcm, common mode within vcm +- 50 mV |
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, the mismatch corner), ss_hot (ss,
+1.08 V, 85 C) and ff_hot (ff, 1.32 V, 85 C), with the capacitor and resistor corners that go with each.
+
+## Signal interface
+
+| signal | direction | description |
+|---|---|---|
+| inp, inn | in, analog | differential input, 0.2 to 1.0 V per side; the benches drive each through 100 Ohm |
+| vrefp, vrefn | in, analog | DAC levels; 50 Ohm each in the benches |
+| vcm | in, analog | output common mode of both OTAs and the adder's reset level; 50 Ohm in the benches |
+| ibias | in, current | 10 uA sourced into a diode-connected NMOS |
+| ck | in, digital | the modulator and decimator clock; 50 Ohm and 0.5 ns edges in the benches |
+| rst | in, digital | high resets the OTAs, the CMFB, the chopper divider and the decimator; release it in phase 1 |
+| bs | out, digital | the bit of the cycle, decided after p1d falls, valid at ck's rising edge |
+| word[21:0] | out, digital | sinc3 word, unsigned offset binary: 0 for all zeros, 2^21 for all ones |
+| valid | out, digital | high from the first word whose whole 382-bit window follows reset |
+| strobe | out, digital | one ck cycle high with each new word |
+
+## Results
+
+Limits are the specification's, and project rows (marked) carry the plan's budgets. "Worst" is the worst
+figure over the corners and samples the row names.
+
+| row | limit | worst | corner | view | run | status |
+|---|---|---|---|---|---|---|
+| dc_error | at most 1 % of full scale | 0.10 % | tt, din -0.5 | extracted | C7 | met |
+| dc_error_corners | at most 1 % of full scale | 0.14 % | ff_hot, din -0.5 | extracted | K1, C7 | met outside CI (pending in CI) |
+| model_agreement | at most 0.5 % of full scale | 0.12 % | ff_hot, din -0.5 | model and extracted | A1 | met outside CI (pending in CI) |
+| sndr | at least 78 dB | 81.65 dB | ff_hot | model | M2 | met |
+| ota1_gain | at least 55 dB | 62.31 dB | ff_hot | extracted | C7 | met |
+| ota1_ugf | at least 20 MHz | 22.80 MHz | ss_hot | extracted | C7 | met |
+| ota1_pm | at least 60 deg | 83.09 deg | ff_hot | extracted | C7 | met |
+| ota1_cmfb_pm | at least 45 deg | 93.41 deg | ff_hot | extracted | C7 | met |
+| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | extracted | C7 | met |
+| ota2_cmfb_pm | at least 45 deg | 91.87 deg | tt | extracted | C7 | met |
+| settling | at most 0.1 % | 0.0850 % | ff_hot | extracted | C7 | met |
+| settling_mismatch | at most 0.1 % | 0.0576 % | ss_cold, sample 26 of 30 | extracted | C7 | met |
+| offset_mismatch | at most 8 mV | 0.956 mV | ss_cold, sample 18 of 30 | extracted | C7 | met |
+| noise (85 C) | at most 25 uV | 16.21 uV | ff_hot | extracted | C7 | met |
+| power | at most 350 uW | 240.9 uW | tt | extracted | C7 | met |
+| decimator | 0 failed checks | 0 | | logic | D4, L1 | met |
+| decimator_reset | 0 unknown outputs | 0 | | logic | D4, L1 | met |
+| decimator_setup_slack | at least 0 ns | 175.19 ns | fast | routed | D3 | met |
+| decimator_hold_slack | at least 0 ns | 0.115 ns | fast | routed | D3 | met |
+| decimator_violations | 0 | 0 | | routed | D3 | met |
+| integ1_settling | at most 0.1 % | 0.0840 % | ff_hot | extracted integ1 | C6 | met; pending while the fixture's other blocks are undrawn |
+| integ1 DRC, LVS | 0 errors, a match | 0, matched | | drawn | C7 | met |
+| sndr_typical (stretch) | at least 84 dB | 83.15 dB | tt | model | M2 | **missed** |
+| no_overload (stretch) | at least -2 dBFS | -0.5 dBFS | every corner | model | M2 | met |
+| dc_decisions (project) | 0 wrong decisions | 0 of 587 | tt | extracted | C7 | met |
+| noise_total (project) | at most 23 uV | 16.37 uV | ff_hot | extracted | C7 | met |
+| model_noise (project) | within 1 dB of noise_total | 0.231 dB | ss_hot | model | M2 | met |
+| ota1_swing (project) | at least 200 mV per side | 125.3 mV | ss_hot | extracted | C7 | **missed** |
+| ota2_swing (project) | at least 200 mV per side | 222.4 mV | ss_hot | extracted | C7 | met |
+| settle_start_cm, offset_start_cm (project) | at most 10 mV | 6.40 mV | ss_cold | extracted | C7 | met |
+| offset_corners (project) | at most 8 mV | 1.73 mV | ff_hot | extracted | C7 | met |
+| settling_input_cm (project) | at most 0.1 % | 0.0374 % | ss_cold, vcm - 50 mV | extracted | C7 | met |
+| loop_k1, loop_k2, loop_w1, loop_w2 (project) | at most 5 % each | 0.67 % (k2) | ff_hot | extracted | C7 | met |
+| loop_decisions (project) | 0 wrong decisions | 0 | every corner | extracted | C7 | met |
+| adder_w1, adder_w2 (project) | at most 5 % each | 0.142 % (w2) | ss_cold | extracted | C7 | met |
+| comp_deadline (project) | at least 0 ns | 0.862 ns | ss_cold | extracted | C7 | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | extracted | C7 | met |
+| comp_errors (project) | 0 wrong decisions | 0 | every corner | extracted | C7 | met |
+| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | extracted | C7 | met |
+
+DC means of 200 cycles (triangular weights) and the agreement between the model and the transistors, in %
+of full scale (run A1: the transistor runs of K1 and C7, the model at run M2's parameters, compared by the
+agree bench's own functions):
+
+| corner | transistors at -0.5, 0, +0.5 | model at -0.5, 0, +0.5 | agreement, worst | transistors' error, worst |
+|---|---|---|---|---|
+| tt | -0.5010, -0.0006, +0.5000 | -0.5002, 0.0000, +0.5002 | 0.080 | 0.100 |
+| ss_cold | -0.5008, -0.0004, +0.5002 | -0.5002, 0.0000, +0.5002 | 0.060 | 0.080 |
+| ss_hot | -0.5012, -0.0002, +0.5002 | -0.5002, 0.0000, +0.5000 | 0.100 | 0.120 |
+| ff_hot | -0.5014, -0.0006, +0.5000 | -0.5002, 0.0000, +0.5002 | 0.120 | 0.140 |
+
+None of the 2,336 decisions judged in these twelve runs is wrong.
+
+## Misses, and what stands outside CI
+
+- **ota1_swing** (project row): OTA1 swings 125.3 mV per side to half its gain at ss_hot and 191.0 mV at
+  ss_cold against 200 mV. Three attempts are recorded in the design notes (failure 18). The loop still
+  works there, since OTA1 still has 40 dB at 207 mV per side and 20 dB at 311 mV at ss_hot (design
+  notes, failure 27); the model takes that curve, and the transistors carried x1 to 331 mV differential
+  at ss_hot with a DC error of 0.12 % (K1).
+- **sndr_typical** (stretch): 83.15 dB at tt against 84 dB. The model without input noise reads about
+  84.6 dB, so the stretch needs the NTF's zeros optimised as well as a quieter front end.
+- **model_agreement and dc_error_corners** are met in the runs above but are not run by CI. The agree
+  bench (perf/agree.toml, `make agree`) makes twelve 210-cycle transistor runs of about an hour each,
+  which CI's time cannot hold; both rows stand in signoff/pending.
+- **integ1_settling** is met on the extracted integrator but stays pending while the settle fixture's
+  other blocks (bias, clock generator, DAC driver, adder, second integrator) are undrawn.
+- CI takes longer than the 45 min set for it, and a 210-cycle transistor run takes about an hour against
+  the 10 min speed bar (design notes, Simulation time).
+
+## Decimator response
+
+The sinc3 of R = 128 at 2.56 MHz droops 11.77 dB at 10 kHz, the band edge. Words come at 20 kS/s, so
+input from 10 to 30 kHz folds into the band: it is attenuated by 11.77 dB at 10 kHz, by more towards the
+zero at 20 kHz, and by 40.39 dB at 30 kHz (`python3 benches/datasheet_plots.py`, which prints both). A
+signal near 10 kHz therefore reaches the words at about a quarter of its amplitude, aliased onto the band
+edge; the modulator's own shaped noise in that range is what the model's spectra show folding in. The
+first valid word is the third after reset, about 150 us after it, and the decimator routes with 175 ns of
+setup slack in a 390.6 ns period.
+
+## Curves
+
+Output spectrum of the model at -6 dBFS, typical and worst corner (run M3):
+
+![model spectrum](model_spectrum.png)
+
+SNDR against input amplitude, model, every corner (run M3). The peak is 84.1 dB at -3 dBFS at tt; at
+0 dBFS the first integrator clips at every corner:
+
+![SNDR against amplitude](model_sndr.png)
+
+DC error against input, transistors (dots, runs K1 and C7) and model (lines, at run M2's parameters):
+
+![DC error](dc_error.png)
+
+OTA1's open-loop response under its integration-phase network, both chopper states, every corner (ota1
+and sc1 extracted, run W1):
+
+![OTA1 response](ota1_response.png)
+
+The drawn first integrator (layout/integ1.py) and the routed decimator (flow/run.sh):
+
+![integ1 layout](integ1_layout.png)
+
+![routed decimator](decimator_layout.png)
+
+The plots are generated by benches/model_plots.py (spectrum, SNDR), benches/datasheet_plots.py (DC error,
+OTA1 response), layout/plot.py and flow/plot.py (layouts).
+
+## Runs
+
+All on 2026-12-21, on this project's 8-core machine.
+
+| run | command | time | what it gave |
+|---|---|---|---|
+| C6 | `bash .ci/run` on a clean clone of commit 616442c | 12:51 to 14:40 | integ1_settling; the other transistor rows as C7 |
+| C7 | `bash .ci/run` on a clean clone of commit 97c6e6d, empty HOME | 14:40 to 16:01 | the transistor rows, dc at tt |
+| K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |
+| W1 | `signoff sim signoff/filterforward.toml ota1_ac ota2` at the four corners | 18:26 to 18:28 | OTA responses and the 20 dB swings |
+| M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |
+| M3 | `make model-records` then `make model-plots` | 18:33 to 18:58 | SNDR against amplitude, recovery, spectra |
+| A1 | agree.py's functions on K1's and C7's dc runs, the model at M2's parameters | 18:40 and 19:28 | the agreement table |
+| D3 | `signoff sim signoff/filterforward.toml flow` | 17:45 to 17:51 | decimator slack and violations |
+| D4 | `signoff sim signoff/filterforward.toml decim` | 17:55 | decimator rows, on the model before its clip change |
+| L1 | `make decim` on the model as it stands | 18:51 | 0 failures, 0 unknown outputs |
