@@ -219,5 +219,8 @@ M3
 A1
   The agreement: benches/agree.py's functions on the dc runs of K1 and C7 and the model at M2's
   parameters, 18:40 and 19:28.
+A2
+  ``signoff sim perf/agree.toml agree --corner tt --at din=0``, 18:45 to 19:48: the agree bench whole
+  at one corner and input (error_pct_fs 0.06 %, dc_error_pct_fs 0.06 %).
 Helper runs
   The helpers' runs before their merges, named with their times in the design notes.

@@ -176,6 +176,7 @@ All on 2026-12-21, on this project's 8-core machine.
 | M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |
 | M3 | `make model-records` then `make model-plots` | 18:33 to 18:58 | SNDR against amplitude, recovery, spectra |
 | A1 | agree.py's functions on K1's and C7's dc runs, the model at M2's parameters | 18:40 and 19:28 | the agreement table |
+| A2 | `signoff sim perf/agree.toml agree --corner tt --at din=0` | 18:45 to 19:48 | the agree bench whole: 0.06 % agreement, 0.06 % error |
 | D3 | `signoff sim signoff/filterforward.toml flow` | 17:45 to 17:51 | decimator slack and violations |
 | D4 | `signoff sim signoff/filterforward.toml decim` | 17:55 | decimator rows, on the model before its clip change |
 | L1 | `make decim` on the model as it stands | 18:51 | 0 failures, 0 unknown outputs |

@@ -662,9 +662,10 @@ signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5
 | ff_hot | -0.5014, -0.0006, +0.5000 | -0.5002, 0.0000, +0.5002 | 0.120 % | 0.140 % | 585, 0 |
 
 At ss_hot the dc deck took x1 to 331 mV differential at din = -0.5 (the x1_state_peak_mv it prints),
-past OTA1's half-gain swing of 250 mV differential, with the mean 0.12 % of full scale from din. A whole run of the agree bench at tt and din = 0 (run A2:
-`signoff sim perf/agree.toml agree --corner tt --at din=0`, started 18:45) had not ended when this was
-written.
+past OTA1's half-gain swing of 250 mV differential, with the mean 0.12 % of full scale from din. The agree bench itself ran whole once, at tt and din = 0 (run A2:
+`signoff sim perf/agree.toml agree --corner tt --at din=0 -j 1`, 18:45 to 19:48, 62 min among the other
+runs): transistor mean -0.0006 (as in C7), model mean 0.0000, error_pct_fs 0.06 % and dc_error_pct_fs
+0.06 %, no wrong decision of 195.
 
 ## Corners at their crossings
 
