@@ -693,8 +693,8 @@ The decimator (rtl/sinc3.sv) is a sinc3 of R = 128 in the usual integrator-comb 
 takes bs on ck's rising edge, half a period after the decision, and feeds three integrators at 2.56 MHz;
 every 128 bits the combs subtract their delayed copies of the third integrator and load the word
 register. Every register is 22 bits wide and wraps, which is exact because a word lies between 0 (all
-zeros) and 2^21 (all ones), unsigned offset binary. Reset is asynchronous and active low (the top level
-inverts rst).
+zeros) and 2^21 (all ones), unsigned offset binary. Reset is asynchronous and active low. The bench
+drives it with rst inverted; no top level holds both the modulator and the decimator yet.
 
 | port | width | meaning |
 |---|---|---|
