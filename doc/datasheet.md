@@ -147,8 +147,8 @@ SNDR against input amplitude, model, every corner (run M3). The peak is 84.1 dB 
 
 Long records on the model (run M3, 2^18 points each): at -6 dBFS the SNDR is 83.15 dB at tt, 82.23 dB
 at ss_cold, 82.14 dB at ss_hot and 81.65 dB at ff_hot; the peak over amplitude is 83.5 to 84.5 dB at -4
-to -2 dBFS; at 0 dBFS x1 clips and the SNDR falls to about 46 dB at every corner (a miss of the model
-beyond full scale less 1 dB, which no row asks for). After 8192 cycles of a +2 dBFS tone the sinc3 words
+to -2 dBFS; at 0 dBFS x1 clips and the SNDR falls to about 46 dB at every corner (no row asks for more
+than -2 dBFS). After 8192 cycles of a +2 dBFS tone the sinc3 words
 are back within 0.1 % of full scale 254 cycles after the tone returns to -6 dBFS, at every corner.
 
 DC error against input, transistors (dots, runs K1 and C7) and model (lines, at run M2's parameters):
