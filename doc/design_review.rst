@@ -189,7 +189,7 @@ Review of the first cut and of the changed plan
      - 8 minutes a run did not follow from the profile.
      - serious
      - The bar is 10 min a run with eight at once, measured by make speed.
-     - Design notes, Simulation time. Still open after three recorded attempts (speed-bar in signoff/pending).
+     - Design notes, Simulation time. Still open after four recorded attempts (speed-bar in signoff/pending).
 
 Runs
 ----
@@ -222,5 +222,9 @@ A1
 A2
   ``signoff sim perf/agree.toml agree --corner tt --at din=0``, 18:45 to 19:48: the agree bench whole
   at one corner and input (error_pct_fs 0.06 %, dc_error_pct_fs 0.06 %).
+C8
+  ``bash .ci/run`` on a clean clone of commit f76b63b with an empty HOME, 19:30 to 21:14: SIGNOFF OPEN
+  for both configurations in 104 min, every figure of C7 unchanged, the model's as M2 and the decimator's
+  as D3 and D4, and all five planted faults caught.
 Helper runs
   The helpers' runs before their merges, named with their times in the design notes.

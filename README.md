@@ -58,10 +58,12 @@ script that joins Cs1's top plates (fails LVS), Ci2 left at the first plan's two
 (moves the model's figure and fails sndr), and a sinc2 window in the decimator, so valid rises one word
 early (fails decimator).
 
-CI time: the clean-clone run C7 (commit 97c6e6d, the machine otherwise idle) took 80 min on 8 cores,
-and the landing CI of that work passed in 68 min. Each 210-cycle dc run takes about an hour at reltol
-1e-4, so the twelve agreement runs stand outside CI in perf/agree.toml (`make agree`), and CI runs the
-model and decimator benches, which take a few minutes. The speed bar and the CI time are listed in
+CI time: the clean-clone run C8 (`bash .ci/run` on commit f76b63b with an empty HOME, 19:30 to 21:14)
+took 104 min on 8 cores and gave SIGNOFF OPEN for both configurations, with every earlier figure
+unchanged to the last digit and the model's and decimator's figures above; all five planted faults were
+caught. C7, before the model and the decimator joined, took 80 min here, and the landing CI of that work
+passed in 68 min. Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
+stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
 signoff/pending; the design notes (Simulation time) record four attempts.
 
 ## Signal interface

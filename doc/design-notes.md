@@ -498,7 +498,11 @@ about 160 min on 8 cores, past its time limit, so the agree bench stands in perf
 agree`) and model_agreement and dc_error_corners are pending in CI, with their figures from runs K1 and
 A1. CI gains the model bench (about 1.5 min a corner alone, 3 min among others), its planted fault at
 four corners, the decimator's bench and fault (under a minute each) and the flow (6 min on 2 cores),
-about 40 core-minutes. On 2 cores the whole would take about 5 h, against 120 min.
+about 40 core-minutes. The clean-clone CI run C8 (commit f76b63b, 19:30 to 21:14) took 104 min on 8
+cores: dc runs of up to 73 min, settle 173 and offset 159 core-minutes, loop 61, the model 15, the flow
+9 min on 2 cores, and the faults 11 min (four runs of the model bench among them); about 720
+core-minutes, so about 6 h on 2 cores, against 120 min. Its per-run times were 10 to 18 % longer than
+C7's on the same decks.
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
@@ -795,7 +799,7 @@ bench. D5 is the same row on a patched copy.
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles) and
-  the speed bar (Simulation time, attempt 3): a leaner clock generator is the next step, since the time is
+  the speed bar (Simulation time, attempts 3 and 4): a leaner clock generator is the next step, since the time is
   the PSP model's evaluations and the clock generator holds 136 of the 344 instances.
 - integ1_settling is met on the extracted integ1 but pending: its fixture's other blocks (bias, clkgen,
   inv, dacdrv, the adder, integ2's cells) are not drawn, and a row holds on the drawn netlists of every
