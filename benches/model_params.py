@@ -7,14 +7,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from dc_post import FIRST, LAST
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "filterforward_rnm.sv")
 TESTBENCH = os.path.join(ROOT, "benches", "model_tb.sv")
 OSR = 128
 BAND_HZ = 10e3
 
-# dc deck's window: bits read at ck's rising edges k T, rst released in cycle 2
-FIRST, LAST, RESET_CYCLE = 11, 210, 2
+# the dc deck releases rst in cycle 2; its window (FIRST to LAST) is dc_post's
+RESET_CYCLE = 2
 
 # cap_cmim, per um^2 and per um of perimeter; the ratios alone reach the model, so the corner's spread cancels
 MIM_AREA_F = 1.5e-15
@@ -25,10 +27,9 @@ MIM_EDGE_F = 40e-18
 OTA1_INPUT_F = 0.10e-12
 OTA2_INPUT_F = 0.04e-12
 
-# the second point on each OTA's gain-against-swing curve, as its deck measures it: the 20 dB point, which
-# is also where the model clips, so the fitted fall spans the whole range the states can reach
-OTA1_SECOND_POINT = ("swing20_mv", 10.0)
-OTA2_SECOND_POINT = ("swing20_mv", 10.0)
+# The second point of each OTA's gain-against-swing curve is where its deck finds the gain down to 20 dB,
+# which is also where the model clips, so the fitted fall spans the whole range the states can reach.
+CLIP_GAIN = 10.0
 
 BLOCK_DECKS = {"ota1_ac": "benches/ota1_ac.sp", "ota2": "benches/ota2.sp", "noise": "benches/noise.sp"}
 BLOCK_FIGURES = {
@@ -222,23 +223,25 @@ def params(corner_env, workdir):
     return derive(blocks, capacitors(netlist_text), corner_value(corner_env, "fclk"))
 
 
+def ota(prefix, figures):
+    """One OTA's model parameters from its deck's gain, swings and UGF."""
+    return {
+        f"{prefix}_gain_db": figures["gain_db"],
+        f"{prefix}_swing_v": figures["swing_mv"] * 1e-3,
+        f"{prefix}_fall_exponent": fall_exponent(figures["gain_db"], figures["swing_mv"], figures["swing20_mv"],
+                                                 CLIP_GAIN),
+        f"{prefix}_clip_v": figures["swing20_mv"] * 1e-3,
+        f"{prefix}_ugf_hz": figures["ugf_mhz"] * 1e6,
+    }
+
+
 def derive(blocks, caps, fclk):
-    ota1, ota2, noise = blocks["ota1_ac"], blocks["ota2"], blocks["noise"]
+    noise = blocks["noise"]
     beta1 = caps["ci1"] / (caps["ci1"] + caps["cs1"] + caps["vg1_parasitic"] + OTA1_INPUT_F)
     beta2 = caps["ci2"] / (caps["ci2"] + caps["cs2"] + caps["vg2_parasitic"] + OTA2_INPUT_F)
     model = {
-        "ota1_gain_db": ota1["gain_db"],
-        "ota1_swing_v": ota1["swing_mv"] * 1e-3,
-        "ota1_fall_exponent": fall_exponent(ota1["gain_db"], ota1["swing_mv"], ota1[OTA1_SECOND_POINT[0]],
-                                            OTA1_SECOND_POINT[1]),
-        "ota1_clip_v": ota1["swing20_mv"] * 1e-3,
-        "ota1_ugf_hz": ota1["ugf_mhz"] * 1e6,
-        "ota2_gain_db": ota2["gain_db"],
-        "ota2_swing_v": ota2["swing_mv"] * 1e-3,
-        "ota2_fall_exponent": fall_exponent(ota2["gain_db"], ota2["swing_mv"], ota2[OTA2_SECOND_POINT[0]],
-                                            OTA2_SECOND_POINT[1]),
-        "ota2_clip_v": ota2["swing20_mv"] * 1e-3,
-        "ota2_ugf_hz": ota2["ugf_mhz"] * 1e6,
+        **ota("ota1", blocks["ota1_ac"]),
+        **ota("ota2", blocks["ota2"]),
         **{name: caps[name] for name in ("cs1", "ci1", "cs2", "ci2", "cu", "c1", "c2", "csum_parasitic")},
         "beta1": beta1,
         "beta2": beta2,
