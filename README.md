@@ -41,14 +41,15 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 
 The results table of every row, with its limit, worst figure, corner, view and run, is in
 doc/datasheet.md, with the main curves. In short (runs of 2026-12-21, named there):
-- Transistors, sc1 and ota1 extracted: dc_error 0.10 % of full scale at tt and 0.14 % worst over the
-  corners (ff_hot), with no wrong decision; power 240.9 uW; every OTA, settling, offset and noise row met.
-- Model: sndr 81.65 dB worst (ff_hot) against 78 dB; it agrees with the transistors' DC means within
-  0.12 % of full scale at every corner and input (limit 0.5 %).
+- Transistors, sc1 and ota1 extracted: dc_error 0.10 % of full scale at tt (C8) and 0.14 % worst over
+  the corners (ff_hot, run K1), with no wrong decision; power 240.9 uW (C8); every OTA, settling, offset
+  and noise row met (C8).
+- Model: sndr 81.65 dB worst (ff_hot, C8 and M2) against 78 dB; it agrees with the transistors' DC means
+  within 0.12 % of full scale at every corner and input (limit 0.5 %, run A1).
 - Decimator: no failed check and no unknown output in Icarus; routed with 175 ns setup and 0.115 ns hold
-  slack at the worse corner and no violation.
-- Misses: ota1_swing (125.3 mV per side at ss_hot against 200 mV, after three recorded attempts) and the
-  stretch row sndr_typical (83.15 dB against 84 dB). model_agreement and dc_error_corners are measured
+  slack at the worse corner and no violation (C8).
+- Misses: ota1_swing (125.3 mV per side at ss_hot against 200 mV, C8, after three recorded attempts) and
+  the stretch row sndr_typical (83.15 dB against 84 dB, C8). model_agreement and dc_error_corners are measured
   outside CI only (below), and integ1_settling is met on the extracted integrator but pending until the
   settle fixture's other blocks are drawn.
 
@@ -62,7 +63,7 @@ CI time: the clean-clone run C8 (`bash .ci/run` on commit f76b63b with an empty 
 took 104 min on 8 cores and gave SIGNOFF OPEN for both configurations, with every earlier figure
 unchanged to the last digit and the model's and decimator's figures above; all five planted faults were
 caught. C7, before the model and the decimator joined, took 80 min here, and the landing CI of that work
-passed in 68 min. Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
+passed in 68 min (4061 s, the issue tracker's record of that landing). Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
 stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
 signoff/pending; the design notes (Simulation time) record four attempts.
 

@@ -114,15 +114,15 @@ None of the 2,336 decisions judged in these twelve runs is wrong.
   works there, since OTA1 still has 40 dB at 207 mV per side and 20 dB at 311 mV at ss_hot (design
   notes, failure 27); the model takes that curve, and the transistors carried x1 to 331 mV differential
   at ss_hot with a DC error of 0.12 % (K1).
-- **sndr_typical** (stretch): 83.15 dB at tt against 84 dB. The model without input noise reads about
-  84.6 dB, so the stretch needs the NTF's zeros optimised as well as a quieter front end.
+- **sndr_typical** (stretch): 83.15 dB at tt against 84 dB (M2, C8). The model without input noise read
+  84.61 dB at tt (a script on the model bench's tt parameters, 18:18; design notes, Open), so the stretch needs the NTF's zeros optimised as well as a quieter front end.
 - **model_agreement and dc_error_corners** are met in the runs above but are not run by CI. The agree
   bench (perf/agree.toml, `make agree`) makes twelve 210-cycle transistor runs of about an hour each,
   which CI's time cannot hold; both rows stand in signoff/pending.
 - **integ1_settling** is met on the extracted integrator but stays pending while the settle fixture's
   other blocks (bias, clock generator, DAC driver, adder, second integrator) are undrawn.
-- CI takes longer than the 45 min set for it, and a 210-cycle transistor run takes about an hour against
-  the 10 min speed bar (design notes, Simulation time).
+- CI takes longer than the 60 min set for it: 104 min on 8 cores (C8). A 210-cycle transistor run takes
+  62 to 73 min among CI's runs (C7, C8) against the 10 min speed bar (design notes, Simulation time).
 
 ## Decimator response
 
