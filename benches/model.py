@@ -39,14 +39,18 @@ def sndr_db(model, workdir, fs, full_scale):
 
 
 def overload_dbfs(model, workdir):
-    """The largest step with no clipped state at it or below; the step under the first one if it clips."""
+    """The largest step at and below which no state passed its OTA's swing, and the states of the first
+    step that did (None if none did). The swing is the plan's: twice the swing per side to half gain,
+    differential. The model's clip at the 20 dB point shapes the loop only; a state between the two
+    counts as overload here."""
+    swings = {"x1_peak": 2 * model["ota1_swing_v"], "x2_peak": 2 * model["ota2_swing_v"]}
     largest = OVERLOAD_STEPS[0] - 0.5
     for step in OVERLOAD_STEPS:
         _, states = record(model, workdir, "overload", OVERLOAD_CYCLES, tone_fs=10 ** (step / 20), tone_hz=1.1e3)
-        if states["clips1"] or states["clips2"]:
-            break
+        if states["clips1"] or states["clips2"] or any(states[peak] > swing for peak, swing in swings.items()):
+            return largest, step, states
         largest = step
-    return largest
+    return largest, None, None
 
 
 def noise_uv(model, workdir, fs, full_scale):
@@ -66,7 +70,7 @@ def main():
         full_scale = CONDITIONS["vrefp"] - CONDITIONS["vrefn"]
         blocks_s = time.time() - began
         sndr, amplitude, inband, states = sndr_db(model, workdir, fs, full_scale)
-        overload = overload_dbfs(model, workdir)
+        overload, over_step, over_states = overload_dbfs(model, workdir)
         noise = noise_uv(model, workdir, fs, full_scale)
     except (model_params.ModelError, spectrum.SpectrumError, OSError) as error:
         sys.exit(f"model: {error}")
@@ -85,6 +89,10 @@ def main():
     print(f"model_noise_uv = {noise:.3f}")
     print(f"bench_noise_uv = {found['noise_total_v'] * 1e6:.3f}")
     print(f"sndr_db = {sndr:.2f}")
+    if over_step is not None:
+        print(f"overload_step_dbfs = {over_step:.1f}")
+        print(f"overload_x1_peak_v = {over_states['x1_peak']:.4f}")
+        print(f"overload_x2_peak_v = {over_states['x2_peak']:.4f}")
     print(f"overload_dbfs = {overload:.1f}")
     print(f"noise_err_db = {abs(20 * math.log10(noise / (found['noise_total_v'] * 1e6))):.3f}")
     print(f"blocks_s = {blocks_s:.1f}")

@@ -55,8 +55,9 @@ Review of the architecture
      - serious
      - k2 = 0.25 and an adder of 1 : 8 : 16; OTA2 swing target 0.2 V per side.
      - Row ota2_swing (every corner) and the stretch row no_overload on the model. Result: ota2_swing
-       222.4 mV (ss_hot, C6); x2 peaks at 0.16 V at -6 dBFS against its clip of 0.66 to 0.80 V;
-       no_overload -0.5 dBFS at every corner (run M2).
+       222.4 mV (ss_hot, C6); x2 peaks at 0.16 V at -6 dBFS against twice its half-gain swing of 0.44
+       to 0.58 V; no_overload -1.0, -0.5 and -1.0 dBFS at tt, ss_cold and ff_hot, and missed at ss_hot
+       (-12.5 dBFS), where x1 passes OTA1's half-gain swing (run M4).
    * - R6
      - The comparator's deadline was p2, not p2d; a 1 mV decision in the gap was doubtful.
      - serious

@@ -49,9 +49,10 @@ doc/datasheet.md, with the main curves. In short (runs of 2026-12-21, named ther
 - Decimator: no failed check and no unknown output in Icarus; routed with 175 ns setup and 0.115 ns hold
   slack at the worse corner and no violation (C8).
 - Misses: ota1_swing (125.3 mV per side at ss_hot against 200 mV, C8, after three recorded attempts) and
-  the stretch row sndr_typical (83.15 dB against 84 dB, C8). model_agreement and dc_error_corners are measured
-  outside CI only (below), and integ1_settling is met on the extracted integrator but pending until the
-  settle fixture's other blocks are drawn.
+  the stretch rows sndr_typical (83.15 dB against 84 dB, C8) and no_overload (-12.5 dBFS at ss_hot
+  against -2 dBFS, where x1 passes OTA1's half-gain swing; met at the other corners, run M4).
+  model_agreement and dc_error_corners are measured outside CI only (below), and integ1_settling is met
+  on the extracted integrator but pending until the settle fixture's other blocks are drawn.
 
 Planted faults, each a patch applied to a copy: a width typo on one Cs1 top-plate switch (fails
 offset_corners), C2's bottom plate wired to x1 (fails adder_w2), a lane-table slip in the integ1 layout
@@ -62,8 +63,9 @@ early (fails decimator).
 CI time: the clean-clone run C8 (`bash .ci/run` on commit f76b63b with an empty HOME, 19:30 to 21:14)
 took 104 min on 8 cores and gave SIGNOFF OPEN for both configurations, with every earlier figure
 unchanged to the last digit and the model's and decimator's figures above; all five planted faults were
-caught. C7, before the model and the decimator joined, took 80 min here, and the landing CI of that work
-passed in 68 min (4061 s, the issue tracker's record of that landing). Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
+caught. C7, before the model and the decimator joined, took 80 min here; the landing CI of C7's work passed
+in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's records of those landings.
+Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
 stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
 signoff/pending; the design notes (Simulation time) record four attempts.
 

@@ -77,7 +77,7 @@ figure over the corners and samples the row names.
 | integ1_settling | at most 0.1 % | 0.0840 % | ff_hot | extracted integ1 | C6 | met; pending while the fixture's other blocks are undrawn |
 | integ1 DRC, LVS | 0 errors, a match | 0, matched | | drawn | C7 | met |
 | sndr_typical (stretch) | at least 84 dB | 83.15 dB | tt | model | M2 | **missed** |
-| no_overload (stretch) | at least -2 dBFS | -0.5 dBFS | every corner | model | M2 | met |
+| no_overload (stretch) | at least -2 dBFS | -12.5 dBFS (-1.0, -0.5 and -1.0 at tt, ss_cold, ff_hot) | ss_hot | model | M4 | **missed** |
 | dc_decisions (project) | 0 wrong decisions | 0 of 587 | tt | extracted | C7 | met |
 | noise_total (project) | at most 23 uV | 16.37 uV | ff_hot | extracted | C7 | met |
 | model_noise (project) | within 1 dB of noise_total | 0.231 dB | ss_hot | model | M2 | met |
@@ -116,6 +116,10 @@ None of the 2,336 decisions judged in these twelve runs is wrong.
   at ss_hot with a DC error of 0.12 % (K1).
 - **sndr_typical** (stretch): 83.15 dB at tt against 84 dB (M2, C8). The model without input noise read
   84.61 dB at tt (a script on the model bench's tt parameters, 18:18; design notes, Open), so the stretch needs the NTF's zeros optimised as well as a quieter front end.
+- **no_overload** (stretch): met at tt, ss_cold and ff_hot (-1.0, -0.5 and -1.0 dBFS) and missed at
+  ss_hot, -12.5 dBFS: there x1 passes OTA1's half-gain swing (0.25 V differential) at every step from
+  -12 dBFS, 0.34 V at -12 dBFS (M4). It is the ota1_swing miss seen from the loop; the loop itself keeps
+  working there (sndr 82.14 dB at -6 dBFS, M2).
 - **model_agreement and dc_error_corners** are met in the runs above but are not run by CI. The agree
   bench (perf/agree.toml, `make agree`) makes twelve 210-cycle transistor runs of about an hour each,
   which CI's time cannot hold; both rows stand in signoff/pending.
@@ -181,6 +185,7 @@ All on 2026-12-21, on this project's 8-core machine.
 | K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |
 | W1 | `signoff sim signoff/filterforward.toml ota1_ac ota2` at the four corners | 18:26 to 18:28 | OTA responses and the 20 dB swings |
 | M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |
+| M4 | `signoff sim signoff/filterforward.toml model` at the four corners, overload judged at each OTA's half-gain swing | 22:51 to 22:53 | overload; sndr and model_noise as M2 |
 | M3 | `make model-records` then `make model-plots` | 18:33 to 18:58 | SNDR against amplitude, recovery, spectra |
 | A1 | agree.py's functions on K1's and C7's dc runs, the model at M2's parameters | 18:40 and 19:28 | the agreement table |
 | A2 | `signoff sim perf/agree.toml agree --corner tt --at din=0` | 18:45 to 19:48 | the agree bench whole: 0.06 % agreement, 0.06 % error |

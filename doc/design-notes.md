@@ -545,18 +545,25 @@ Ci1 4.024 pF (k1 0.2498), Cs2 0.2501 pF, Ci2 1.0005 pF (k2 0.2500), Cu 25.0 fF, 
 The model bench (benches/model.py) then runs the model in Icarus three ways. A -6 dBFS tone over 2^18
 samples after 1024 cycles of start-up gives sndr_db from a Blackman-Harris spectrum in 10 kHz. Tones
 stepped from -12 to 0 dBFS in 0.5 dB, 2^14 cycles each, give overload_dbfs, the largest step at and
-below which no state clipped. A zero-input run of 2^20 samples gives noise_err_db (below).
+below which no state passed its OTA's swing: twice the swing per side to half gain, differential, the
+plan's swing and the row's "past its swing" (failure 28; the clip at the 20 dB point shapes the loop
+only). A zero-input run of 2^20 samples gives noise_err_db (below).
 
-| corner | sndr_db | overload_dbfs | noise_err_db (model, bench) | x1, x2 peak at -6 dBFS | bench time |
+| corner | sndr_db | overload_dbfs (M4) | noise_err_db (model, bench) | x1, x2 peak at -6 dBFS | bench time |
 |---|---|---|---|---|---|
-| tt | 83.15 | -0.5 | 0.118 (13.20, 13.38 uV) | 0.365, 0.160 V | 181 s |
-| ss_cold | 82.23 | -0.5 | 0.119 (12.37, 12.54 uV) | 0.355, 0.157 V | 189 s |
-| ss_hot | 82.14 | -0.5 | 0.231 (14.67, 15.06 uV) | 0.369, 0.157 V | 187 s |
-| ff_hot | 81.65 | -0.5 | 0.123 (16.14, 16.37 uV) | 0.352, 0.158 V | 167 s |
+| tt | 83.15 | -1.0 (x2 0.62 V at -0.5) | 0.118 (13.20, 13.38 uV) | 0.365, 0.160 V | 181 s |
+| ss_cold | 82.23 | -0.5 (x2 0.76 V at 0) | 0.119 (12.37, 12.54 uV) | 0.355, 0.157 V | 189 s |
+| ss_hot | 82.14 | -12.5 (x1 0.34 V at -12) | 0.231 (14.67, 15.06 uV) | 0.369, 0.157 V | 187 s |
+| ff_hot | 81.65 | -1.0 (x2 0.62 V at -0.5) | 0.123 (16.14, 16.37 uV) | 0.352, 0.158 V | 167 s |
 
-(run M2, four corners at once beside seven other simulations; a corner alone took about 85 s.) sndr
+(run M2, four corners at once beside seven other simulations; a corner alone took about 85 s. The
+overload column is run M4: `signoff sim signoff/filterforward.toml model` at the four corners, 22:51 to
+22:53 on 2026-12-21, with failure 28's criterion; its sndr_db and noise_err_db equal M2's to the last
+digit, and the parenthesis names the first state past its swing and the step where it passed.) sndr
 holds at every corner, 81.65 dB worst (ff_hot, where the thermal noise is largest); sndr_typical (84 dB,
-stretch) is missed at tt by 0.85 dB; no_overload (-2 dBFS, stretch) is met at every corner.
+stretch) is missed at tt by 0.85 dB; no_overload (-2 dBFS, stretch) is met at tt, ss_cold and ff_hot
+and missed at ss_hot, where x1 passes OTA1's 0.25 V differential half-gain swing at every step from
+-12 dBFS (the idle loop's x1 reaches 0.33 V), the ota1_swing miss seen from the loop.
 
 **26. The model's SNDR fell as its record grew (measurement).** At ss_cold the same run read 83.6 dB on
 2^16 points and 81.5 dB on 2^18, and a clean 1.1 kHz sine read 93 and 88 dB. A tone between bins leaks
@@ -590,6 +597,26 @@ its virtual ground to a tenth of its output. At ss_hot that is 311 mV per side a
 gain. The model then reads 82.14 dB at ss_hot (run M2), and the transistors agree: the dc deck at
 ss_hot took x1 to 331 mV differential at din = -0.5 with a mean 0.12 % of full scale from the input and
 no wrong decision (run K1, below). ota1_swing stays pending as a row of its own.
+
+**28. The overload row read the model's clip, not the OTA's swing.** overload_dbfs counted clipped
+states, so failure 27's fix moved the stretch row no_overload's test from twice the half-gain swing to
+twice the 20 dB point with it: -0.5 dBFS at every corner (M2), ss_hot included, where x1 runs past
+OTA1's half-gain swing at every amplitude. The row asks for no loop state past its swing, and the
+plan's swing is the half-gain one (plan, Budgets: OTA1 swing, 0.2 V per side against about 0.37 V
+differential at -2 dBFS). Fix: benches/model.py judges each step against twice each OTA's swing per side
+to half gain, differential, as well as the clip, and prints the first failing step and both peaks there;
+the clip stays where failure 27 put it, for the loop's dynamics. The model and its other figures are
+unchanged. Run M4 (above): -1.0, -0.5, -12.5 and -1.0 dBFS at tt, ss_cold, ss_hot and ff_hot, so the
+stretch row is missed at ss_hot.
+
+Failure 27's change, checked again (the model and model.py read in full, against runs K1 and M4): the clip at the 20 dB
+point stands for the loop's dynamics. At ss_hot the transistors integrate past OTA1's half-gain swing
+(K1: x1 331 mV differential at din = -0.5 with 0.12 % error and no wrong decision), while the plan's
+clip stops x1 at 250 mV; with it the model read 41.2 dB at -6 dBFS and locked the zero-input loop into
+a pattern (failure 27).
+Between the half-gain point and the clip the fitted curve carries the gain's fall: at ss_hot it gives
+48.6 dB at 175 mV per side where the deck measured 47.2 dB (failure 27), 1.4 dB optimistic there. What
+the change did wrong was to move the overload row with the clip, which failure 28 undoes.
 
 **R2's check.** The noise-only run has zero input and the generator on. Its in-band noise is read from
 the model's own bitstream, as the density from 100 Hz to 2 kHz scaled to 10 kHz, and compared with the
@@ -790,8 +817,8 @@ bench. D5 is the same row on a patched copy.
 - The agreement bench (perf/agree.toml) runs outside CI, so model_agreement and dc_error_corners are
   pending in CI although met in runs K1 and A1: CI can take them once a 210-cycle run is several times
   faster (the speed bar).
-- The model's clip moved to each OTA's 20 dB point (failure 27), a change to the plan's model; the
-  review of that change is still to come.
+- The model's clip at each OTA's 20 dB point (failure 27) was checked against run K1 and OTA1's measured
+  gain curve (failure 28): it stays for the loop's dynamics, and overload is judged at the plan's swing.
 - sndr_typical (stretch) reads 83.15 dB at tt against 84 dB (M2). Without its input noise the model at tt
   read 84.61 dB before the clip change (a script on the bench's tt parameters, 18:18, 2^18 points), so
   the stretch needs the NTF zero optimisation as well as a quieter front end; the model has no resonator
