@@ -196,7 +196,8 @@ Runs
 ----
 
 All on 2026-12-21 on this project's 8-core machine. The view is sc1 and ota1 extracted, the other blocks
-on their schematics, unless a result says otherwise.
+on their schematics, unless a result says otherwise; the OTA2, adder and comparator benches hold neither
+sc1 nor ota1, so their rows are schematic figures.
 
 C6
   ``bash .ci/run`` on a clean clone of commit 616442c with an empty HOME, 12:51 to 14:40: SIGNOFF

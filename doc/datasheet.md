@@ -10,7 +10,9 @@ to a zero of the sinc3.
 
 Every figure below names its view and the run that made it:
 - **extracted**: sc1 and ota1 on their drawn, extracted layouts (capacitance), every other block on its
-  schematic with estimated wire loads. This is the view of every transistor row.
+  schematic with estimated wire loads: the view of every transistor row whose bench holds sc1 or ota1.
+- **schematic**: every block on its schematic with estimated wire loads: the rows of the OTA2, adder and
+  comparator benches, which hold neither sc1 nor ota1.
 - **extracted integ1**: the whole drawn first integrator.
 - **model**: the real-number model (model/filterforward_rnm.sv) with the block figures of the same corner.
 - **logic** and **routed**: the decimator in Icarus and after the kit's OpenROAD flow.
@@ -62,8 +64,8 @@ figure over the corners and samples the row names.
 | ota1_ugf | at least 20 MHz | 22.80 MHz | ss_hot | extracted | C7 | met |
 | ota1_pm | at least 60 deg | 83.09 deg | ff_hot | extracted | C7 | met |
 | ota1_cmfb_pm | at least 45 deg | 93.41 deg | ff_hot | extracted | C7 | met |
-| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | extracted | C7 | met |
-| ota2_cmfb_pm | at least 45 deg | 91.87 deg | tt | extracted | C7 | met |
+| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | schematic | C7 | met |
+| ota2_cmfb_pm | at least 45 deg | 91.87 deg | tt | schematic | C7 | met |
 | settling | at most 0.1 % | 0.0850 % | ff_hot | extracted | C7 | met |
 | settling_mismatch | at most 0.1 % | 0.0576 % | ss_cold, sample 26 of 30 | extracted | C7 | met |
 | offset_mismatch | at most 8 mV | 0.956 mV | ss_cold, sample 18 of 30 | extracted | C7 | met |
@@ -82,16 +84,16 @@ figure over the corners and samples the row names.
 | noise_total (project) | at most 23 uV | 16.37 uV | ff_hot | extracted | C7 | met |
 | model_noise (project) | within 1 dB of noise_total | 0.231 dB | ss_hot | model | M2 | met |
 | ota1_swing (project) | at least 200 mV per side | 125.3 mV | ss_hot | extracted | C7 | **missed** |
-| ota2_swing (project) | at least 200 mV per side | 222.4 mV | ss_hot | extracted | C7 | met |
+| ota2_swing (project) | at least 200 mV per side | 222.4 mV | ss_hot | schematic | C7 | met |
 | settle_start_cm, offset_start_cm (project) | at most 10 mV | 6.40 mV | ss_cold | extracted | C7 | met |
 | offset_corners (project) | at most 8 mV | 1.73 mV | ff_hot | extracted | C7 | met |
 | settling_input_cm (project) | at most 0.1 % | 0.0374 % | ss_cold, vcm - 50 mV | extracted | C7 | met |
 | loop_k1, loop_k2, loop_w1, loop_w2 (project) | at most 5 % each | 0.67 % (k2) | ff_hot | extracted | C7 | met |
 | loop_decisions (project) | 0 wrong decisions | 0 | every corner | extracted | C7 | met |
-| adder_w1, adder_w2 (project) | at most 5 % each | 0.142 % (w2) | ss_cold | extracted | C7 | met |
-| comp_deadline (project) | at least 0 ns | 0.862 ns | ss_cold | extracted | C7 | met |
-| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | extracted | C7 | met |
-| comp_errors (project) | 0 wrong decisions | 0 | every corner | extracted | C7 | met |
+| adder_w1, adder_w2 (project) | at most 5 % each | 0.142 % (w2) | ss_cold | schematic | C7 | met |
+| comp_deadline (project) | at least 0 ns | 0.862 ns | ss_cold | schematic | C7 | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | schematic | C7 | met |
+| comp_errors (project) | 0 wrong decisions | 0 | every corner | schematic | C7 | met |
 | switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | extracted | C7 | met |
 
 DC means of 200 cycles (triangular weights) and the agreement between the model and the transistors, in %

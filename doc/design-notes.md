@@ -490,6 +490,26 @@ sim loop, 17:30 to 17:39), the stall of failure 21. So the stalls come with long
 Newton tolerance, and no tolerance setting is both safe and faster. The decks keep reltol 1e-4 and the
 default chgtol; the speed bar stays unmet.
 
+### Attempt 5: what fewer instances can give (analysis, no new circuit)
+
+The dc deck's netlist as CI ran it (C8, tt, din = 0) holds 403 MOS instances, counted through its
+subcircuits: clkgen 136, integ1 127 (ota1's extracted 82, sc1 28, sccmfb 17), integ2 49, the adder 28,
+dacdrv 20, srlatch 16, bias 14, strongarm 11 and inv 2. The time follows the instance count: OTA1's
+extracted netlist added 53 instances to the schematic's 29, about 15 % more, and cost about 12 % (C6,
+above). A leaner clock generator, the step named in attempt 3, therefore cannot reach the bar: with no
+clock generator at all the dc deck would run at most 1.5 times faster (267 of 403 instances), 12.3 s a
+cycle at reltol 1e-4 and 7.3 s at 1e-3, against the 2.9 s the bar needs with eight runs at once. The rest
+has to come from fewer time points or iterations, and attempts 3 and 4 found none that keeps the
+comparator's decisions right (failure 20) and the runs from stalling (failure 21). The speed bar stays
+unmet, out of reach for this circuit on ngspice with the kit's PSP model; its pending row says so.
+
+The same numbers bound CI. Its three dc runs at tt take 51 to 73 min each with the machine loaded (K1,
+C7, C8), and signoff runs the planted faults (11 min in C8, the model bench's four corners among them)
+after the specification's rows, so a CI run on 8 cores takes at least about 62 min whatever else is
+cut: over the model issue's 60 min and the corners issue's 45 min. With the twelve agreement runs it would
+carry fifteen runs of 51 to 73 min, at least 1.6 h of all 8 cores. ci-time stays pending with this
+bound; what can still shrink is the rest (settle and offset, 332 core-minutes in C8).
+
 ### What CI runs now
 
 The model's issue adds twelve agreement runs, each a 210-cycle dc run of about an hour among others (run
