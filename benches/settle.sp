@@ -37,6 +37,8 @@ vnst nnst  0 {nstep}
 .save v(x1p) v(x1n) v(p1) v(p2) v(vcmi) v(xi1.vgp) v(xi1.vgn) v(vdd) v(nfclk) v(nnst)
 .tran 0.1n {(nstep+11.1)/fclk} 0 5n uic
 .csparam tstopa = {(nstep+1.6)/fclk}
+.csparam tstopb = {(nstep+10.6)/fclk}
+.csparam tstopc = {(nstep+11.1)/fclk}
 .control
 set num_threads=1
 * run A, as clocked (ts1 beyond the run)
@@ -77,8 +79,7 @@ alterparam ts1=$&vts
 alterparam ts2=$&vts
 alterparam tdb=$&vtd
 reset
-let tstop = (nst+10.6)*tclk
-tran 0.1n $&tstop 0 5n uic
+tran 0.1n $&tstopb 0 5n uic
 let tclk = $vtclk
 let nst = $vnst
 let hv = $vhv
@@ -96,8 +97,7 @@ alterparam ts1=$&vts1
 alterparam ts2=$&vts2
 alterparam tdb=$&vtd
 reset
-let tstop = (nst+11.1)*tclk
-tran 0.1n $&tstop 0 5n uic
+tran 0.1n $&tstopc 0 5n uic
 let tclk = $vtclk
 let nst = $vnst
 let hv = $vhv

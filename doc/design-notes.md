@@ -447,7 +447,9 @@ circuit on this simulator without a leaner clock generator.
 
 What CI runs was cut instead, no row changed: the offset deck takes k1 from 4 cycles of its known input
 instead of 16 (28 cycles a run instead of 40), the settle deck's three runs stop about a tenth of a cycle
-after their last measured phase end (run A after 9.6 cycles instead of 21), and the planted offset fault
+after their last measured phase end (run A after 9.6 cycles instead of 21; all three stop times are the
+deck's .csparam values, and run S1, signoff sim settle at tt, 23:01 to 23:05, read C8's figures to the
+last digit with them), and the planted offset fault
 is judged on the project row offset_corners (four runs, no mismatch) instead of the 30 samples of
 offset_mismatch.
 
@@ -861,5 +863,3 @@ bench. D5 is the same row on a patched copy.
 - layout/sccmfb.py's short_mos and kit.py's mos1 (two helpers, drawn at the same time) both draw a
   single-finger MOS with its contacts at one end; one primitive in kit.py would serve both, after which
   sccmfb and integ1 need their DRC, LVS and settle runs again.
-- The settle deck sets run A's stop through .csparam and runs B and C's in its control block; one way
-  would do.
