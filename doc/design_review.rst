@@ -166,7 +166,8 @@ Review of the first cut and of the changed plan
      - Stalls removed at their cause, reltol 1e-3, a shorter start-up window; make speed records it.
      - Design notes, Simulation time (attempt 3: solver settings and a profile; 74 % of the time is
        the PSP model; attempt 4: looser truncation tolerances break the comparator's regeneration or
-       stall). Still open: a dc run takes about an hour; listed in signoff/pending (speed-bar). The
+       stall; attempt 5: the time follows the instance count, so no clock generator, however lean,
+       reaches the bar). Still open: a dc run takes about an hour; listed in signoff/pending (speed-bar). The
        twelve agreement runs stand outside CI (perf/agree.toml), and model_agreement and
        dc_error_corners are pending in CI, met in runs K1 and A1.
    * - C1
@@ -190,7 +191,8 @@ Review of the first cut and of the changed plan
      - 8 minutes a run did not follow from the profile.
      - serious
      - The bar is 10 min a run with eight at once, measured by make speed.
-     - Design notes, Simulation time. Still open after four recorded attempts (speed-bar in signoff/pending).
+     - Design notes, Simulation time. Still open after four recorded attempts and the analysis of attempt 5
+       (speed-bar in signoff/pending).
 
 Runs
 ----

@@ -67,7 +67,8 @@ caught. C7, before the model and the decimator joined, took 80 min here; the lan
 in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's records of those landings.
 Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
 stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
-signoff/pending; the design notes (Simulation time) record four attempts.
+signoff/pending; the design notes (Simulation time) record four attempts and an analysis (attempt 5)
+that puts the speed bar out of reach for this circuit on ngspice, and the CI time with it.
 
 ## Signal interface
 
@@ -133,4 +134,5 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
 - `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI).
 - `tests/`: the measurement scripts' tests and `faults/`, the planted faults.
 - `doc/`: the datasheet, the design notes (failures, causes and fixes, changes to the plan, simulation
-  time, crossings, the model and the decimator), the design review table and the datasheet's pictures.
+  time, crossings, the model and the decimator), the design review table, the datasheet's pictures and
+  `attempts/`, the records of ota1_swing's three attempts that its row names as out of reach.

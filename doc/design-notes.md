@@ -847,9 +847,9 @@ bench. D5 is the same row on a patched copy.
   path yet.
 - OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
   noise cost.
-- The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles) and
-  the speed bar (Simulation time, attempts 3 and 4): a leaner clock generator is the next step, since the time is
-  the PSP model's evaluations and the clock generator holds 136 of the 344 instances.
+- The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles): cause
+  not found. The speed bar is out of reach (Simulation time, attempt 5): even with no clock generator a
+  cycle would take 2.5 times the bar's time.
 - integ1_settling is met on the extracted integ1 but pending: its fixture's other blocks (bias, clkgen,
   inv, dacdrv, the adder, integ2's cells) are not drawn, and a row holds on the drawn netlists of every
   block its bench uses.
