@@ -130,6 +130,23 @@ None of the 2,336 decisions judged in these twelve runs is wrong.
 - CI takes longer than the 60 min set for it: 104 min on 8 cores (C8). A 210-cycle transistor run takes
   62 to 73 min among CI's runs (C7, C8) against the 10 min speed bar (design notes, Simulation time).
 
+## Integrator swing
+
+Each OTA's output swing per side, from balance, to where its incremental gain falls to half, to its gain
+budget (OTA1 55 dB, the ota1_gain row's limit; OTA2 40 dB, the plan's) and to 20 dB, the model's clip
+(decks ota1_ac and ota2, the worse side and chopper state; run C8, OTA1 extracted, OTA2 schematic):
+
+| corner | OTA1: half gain, 55 dB, 20 dB | OTA2: half gain, 40 dB, 20 dB |
+|---|---|---|
+| tt | 241.1, 278.5, 396.0 mV | 280.3, 297.0, 401.5 mV |
+| ss_cold | 191.0, 211.2, 356.0 mV | 289.9, 310.3, 379.2 mV |
+| ss_hot | 125.3, 138.6, 311.5 mV | 222.4, 226.0, 329.7 mV |
+| ff_hot | 296.8, 306.2, 409.7 mV | 225.6, 237.0, 365.3 mV |
+
+x1 peaks at 0.35 to 0.37 V differential at -6 dBFS (175 to 185 mV per side, model, M2), which is past
+OTA1's half-gain swing at ss_hot only: there the loop runs on OTA1's falling gain (ota1_swing and
+no_overload, above).
+
 ## Decimator response
 
 The sinc3 of R = 128 at 2.56 MHz droops 11.77 dB at 10 kHz, the band edge. Words come at 20 kS/s, so
