@@ -134,5 +134,4 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
 - `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI).
 - `tests/`: the measurement scripts' tests and `faults/`, the planted faults.
 - `doc/`: the datasheet, the design notes (failures, causes and fixes, changes to the plan, simulation
-  time, crossings, the model and the decimator), the design review table, the datasheet's pictures and
-  `attempts/`, the records of ota1_swing's three attempts that its row names as out of reach.
+  time, crossings, the model and the decimator), the design review table and the datasheet's pictures.

@@ -845,8 +845,12 @@ bench. D5 is the same row on a patched copy.
   read 84.61 dB before the clip change (a script on the bench's tt parameters, 18:18, 2^18 points), so
   the stretch needs the NTF zero optimisation as well as a quieter front end; the model has no resonator
   path yet.
-- OTA1's swing (row ota1_swing): failure 18; the next attempt is a lower-density PMOS bias with its
-  noise cost.
+- OTA1's swing (row ota1_swing): failure 18. The row is not marked out of reach: attempt 3 reached
+  201 mV at ss_hot at 57 dB, above the ota1_gain row's 55 dB though under the plan's 62 dB target, and
+  attempt 1's noise cost was read on the circuit of that time, while the chopped circuit now reads
+  16.21 uV (thermal, C8) against the noise row's 25 uV. The next attempt, on the circuit as it stands,
+  is attempt 1's lower-density PMOS sources with vbpc nearer vdd or attempt 3's squeezed sources, each
+  with OTA1 redrawn and every OTA1 row run again.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles): cause
   not found. The speed bar is out of reach (Simulation time, attempt 5): even with no clock generator a
   cycle would take 2.5 times the bar's time.
