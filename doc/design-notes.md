@@ -200,6 +200,22 @@ cascode 0.14 V above the output, against 0.28 V available; meeting the row needs
 with vbpc about 0.05 V nearer vdd, whose noise cost attempt 1 shows. Not taken; the row stays pending
 with its best figure.
 
+Attempt 4, on the chopped circuit, schematic only (scratch copies of bias, ota1, integ1 and the ota1_ac
+and noise decks; `signoff sim ... --schematic` at the four corners, 23:11 to 23:20 on 2026-12-21, runs
+SW0 to SWE). The base reads 125.3 mV at ss_hot, 63.2 dB there and a thermal noise of 21.03 uV at
+ff_hot on the schematic (21.12 uV with flicker), against 16.21 uV extracted (C8). Three changes, one
+after another: (A) the vbpc replica's triode device w = 4u to 12u, so the cascodes' sources sit nearer
+vdd: 189.6 mV, but 56.2 dB, the sources squeezed; (B) the PMOS sources at 0.125 uA/um from a reference
+of their own (w = 240u l = 2u in 16 fingers under a 5 uA diode of w = 40u, a sixth bias branch): 195.8 mV,
+60.9 dB worst (ff_hot); (C) B with the triode device at w = 24u: 209.9 mV at ss_hot and 213.7 mV at
+ss_cold, so the row is met at every corner, with 58.0 dB worst (ss_hot; the gain row's limit is 55 dB,
+the plan's target 62), UGF 31.0 MHz and PM 81.9 deg as the base, OTA1 2.5 uA more at ss_hot plus the 5 uA
+branch, and the thermal noise 22.13 uV at ff_hot (22.21 uV with flicker, against 23 uV), 1.1 uV over the
+base's schematic figure. (E) C with the sources at 0.25 uA/um: 209.3 mV, 56.3 dB, 21.49 uV. So the row
+can be met, at about 4 dB of gain at its worst corner and some noise; taking C means a new bias output
+for OTA1, its PMOS sources redrawn eight times wider, and every OTA1 and loop row run again extracted.
+Not taken in this change: the next step for ota1_swing.
+
 **19. The loop fit read y inside the comparator's kickback.** The first loop fit read y as the
 comparator clock crossed 50 %. Within 0.3 ns of that instant y moves by up to 7 mV and its common mode by
 -46 mV (tt), and the ratios came out 8.52 and 17.24 with 1.4 mV rms of residual. Fix: the coefficients
@@ -845,12 +861,11 @@ bench. D5 is the same row on a patched copy.
   read 84.61 dB before the clip change (a script on the bench's tt parameters, 18:18, 2^18 points), so
   the stretch needs the NTF zero optimisation as well as a quieter front end; the model has no resonator
   path yet.
-- OTA1's swing (row ota1_swing): failure 18. The row is not marked out of reach: attempt 3 reached
-  201 mV at ss_hot at 57 dB, above the ota1_gain row's 55 dB though under the plan's 62 dB target, and
-  attempt 1's noise cost was read on the circuit of that time, while the chopped circuit now reads
-  16.21 uV (thermal, C8) against the noise row's 25 uV. The next attempt, on the circuit as it stands,
-  is attempt 1's lower-density PMOS sources with vbpc nearer vdd or attempt 3's squeezed sources, each
-  with OTA1 redrawn and every OTA1 row run again.
+- OTA1's swing (row ota1_swing): failure 18. Attempt 4 (schematic only) meets the row at every corner
+  with lower-density PMOS sources from a bias output of their own and vbpc nearer vdd, at 58.0 dB
+  worst and 1.1 uV more thermal noise on the schematic; the next step is to take it with OTA1 and
+  integ1 redrawn and every OTA1 and loop row run again extracted, which would also lift no_overload at
+  ss_hot.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles): cause
   not found. The speed bar is out of reach (Simulation time, attempt 5): even with no clock generator a
   cycle would take 2.5 times the bar's time.
