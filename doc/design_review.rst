@@ -156,7 +156,9 @@ Review of the first cut and of the changed plan
      - serious
      - OTA1 swing at least 0.2 V per side at every corner.
      - Project row ota1_swing. Result: ota1_swing 125.3 mV (ss_hot), run C6. Still open after three recorded attempts
-       (design notes, failure 18); listed in signoff/pending. Its effect on the loop is covered: the
+       (design notes, failure 18); listed in signoff/pending. Attempt 4, on the schematic only, meets it
+       at every corner at 58.0 dB worst (runs SW0 to SWE), not yet taken. Its effect on the loop was
+       measured at ss_hot: the
        model carries OTA1's measured gain curve out to its 20 dB point (311 mV per side at ss_hot) and
        reads sndr 82.14 dB at ss_hot (run M2), and the dc deck at ss_hot took x1 to 331 mV differential
        with a DC error of 0.12 % (run K1).

@@ -112,7 +112,8 @@ None of the 2,336 decisions judged in these twelve runs is wrong.
 ## Misses, and what stands outside CI
 
 - **ota1_swing** (project row): OTA1 swings 125.3 mV per side to half its gain at ss_hot and 191.0 mV at
-  ss_cold against 200 mV. Three attempts are recorded in the design notes (failure 18). The loop still
+  ss_cold against 200 mV. Three attempts are recorded in the design notes (failure 18), and a fourth on
+  the schematic only that meets it at every corner at 58.0 dB worst, not yet drawn. The loop still
   works there, since OTA1 still has 40 dB at 207 mV per side and 20 dB at 311 mV at ss_hot (design
   notes, failure 27); the model takes that curve, and the transistors carried x1 to 331 mV differential
   at ss_hot with a DC error of 0.12 % (K1).
