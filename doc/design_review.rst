@@ -232,5 +232,13 @@ C8
   ``bash .ci/run`` on a clean clone of commit f76b63b with an empty HOME, 19:30 to 21:14: SIGNOFF OPEN
   for both configurations in 104 min, every figure of C7 unchanged, the model's as M2 and the decimator's
   as D3 and D4, and all five planted faults caught.
+C9
+  ``bash .ci/run`` on a clean clone of commit 39680a5 with an empty HOME, 23:23 to 00:42 (into
+  2026-12-22), the machine otherwise idle: SIGNOFF OPEN for both configurations in 80 min, every figure
+  of C8 unchanged to the last digit but no_overload (-12.5 dBFS at ss_hot, as run M4), and all five
+  planted faults caught.
+M4, SW0 to SWE, S1
+  The model bench with the overload judged at the half-gain swing; ota1_swing's attempt 4 on the
+  schematic; the settle deck at tt with its stop times from .csparam (design notes).
 Helper runs
   The helpers' runs before their merges, named with their times in the design notes.

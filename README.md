@@ -60,12 +60,12 @@ script that joins Cs1's top plates (fails LVS), Ci2 left at the first plan's two
 (moves the model's figure and fails sndr), and a sinc2 window in the decimator, so valid rises one word
 early (fails decimator).
 
-CI time: the clean-clone run C8 (`bash .ci/run` on commit f76b63b with an empty HOME, 19:30 to 21:14)
-took 104 min on 8 cores and gave SIGNOFF OPEN for both configurations, with every earlier figure
-unchanged to the last digit and the model's and decimator's figures above; all five planted faults were
-caught. C7, before the model and the decimator joined, took 80 min here; the landing CI of C7's work passed
-in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's records of those landings.
-Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
+CI time: the clean-clone run C9 (`bash .ci/run` on commit 39680a5 with an empty HOME, 23:23 to 00:42,
+the machine otherwise idle) took 80 min on 8 cores and gave SIGNOFF OPEN for both configurations, with
+every figure of C8 unchanged to the last digit but no_overload (run M4); all five planted faults were
+caught. C8 (commit f76b63b, 19:30 to 21:14) took 104 min, its runs 10 to 18 % slower than C7's; the landing
+CI of C7's work passed in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's
+records of those landings. Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
 stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
 signoff/pending; the design notes (Simulation time) record four attempts and an analysis (attempt 5)
 that puts the speed bar out of reach for this circuit on ngspice, and the CI time with it.

@@ -202,6 +202,7 @@ All on 2026-12-21, on this project's 8-core machine.
 | C6 | `bash .ci/run` on a clean clone of commit 616442c | 12:51 to 14:40 | integ1_settling; the other transistor rows as C7 |
 | C7 | `bash .ci/run` on a clean clone of commit 97c6e6d, empty HOME | 14:40 to 16:01 | the transistor rows, dc at tt |
 | C8 | `bash .ci/run` on a clean clone of commit f76b63b, empty HOME | 19:30 to 21:14 | every C7 figure again, unchanged; the model's as M2; the decimator's as D3 and D4; the five faults caught |
+| C9 | `bash .ci/run` on a clean clone of commit 39680a5, empty HOME, the machine otherwise idle | 23:23 to 00:42 | every C8 figure again, unchanged, but no_overload as M4; the five faults caught; 80 min |
 | K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |
 | W1 | `signoff sim signoff/filterforward.toml ota1_ac ota2` at the four corners | 18:26 to 18:28 | OTA responses and the 20 dB swings |
 | M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |

@@ -521,10 +521,10 @@ has to come from fewer time points or iterations, and attempts 3 and 4 found non
 comparator's decisions right (failure 20) and the runs from stalling (failure 21). The speed bar stays
 unmet, out of reach for this circuit on ngspice with the kit's PSP model; its pending row says so.
 
-The same numbers bound CI. Its three dc runs at tt take 51 to 73 min each with the machine loaded (K1,
-C7, C8), and signoff runs the planted faults (11 min in C8, the model bench's four corners among them)
-after the specification's rows, so a CI run on 8 cores takes at least about 62 min whatever else is
-cut: over the model issue's 60 min and the corners issue's 45 min. With the twelve agreement runs it would
+The same numbers bound CI. Its three dc runs at tt take 51 to 73 min each (K1, C7, C8; 56 min in C9 on
+an otherwise idle machine), and signoff runs the planted faults (8.5 min in C9 and 11 min in C8, the
+model bench's four corners among them) after the specification's rows, so a CI run on 8 cores takes at
+least about 60 min whatever else is cut: over the model issue's 60 min and the corners issue's 45 min. With the twelve agreement runs it would
 carry fifteen runs of 51 to 73 min, at least 1.6 h of all 8 cores. ci-time stays pending with this
 bound; what can still shrink is the rest (settle and offset, 332 core-minutes in C8).
 
@@ -540,7 +540,9 @@ about 40 core-minutes. The clean-clone CI run C8 (commit f76b63b, 19:30 to 21:14
 cores: dc runs of up to 73 min, settle 173 and offset 159 core-minutes, loop 61, the model 15, the flow
 9 min on 2 cores, and the faults 11 min (four runs of the model bench among them); about 720
 core-minutes, so about 6 h on 2 cores, against 120 min. Its per-run times were 10 to 18 % longer than
-C7's on the same decks.
+C7's on the same decks. The clean-clone CI run C9 (commit 39680a5, 23:23 to 00:42, the machine otherwise
+idle) took 80 min: the dc runs 56 min, settle and offset until 00:21, the loop runs until 00:34 and the
+faults 8.5 min, with every figure of C8 unchanged to the last digit but no_overload (failure 28).
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
