@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import unittest
@@ -13,7 +14,7 @@ PARAMS = {"ota1_swing_v": 0.125, "ota2_swing_v": 0.25}
 def states_by_step(x1, x2=lambda step: 0.1, clips=lambda step: 0):
     """A fake record: the states at a tone of amplitude tone_fs, from functions of its dBFS step."""
     def record(_model, _workdir, _name, _cycles, tone_fs, tone_hz):
-        step = round(20 * model.math.log10(tone_fs) * 2) / 2
+        step = round(20 * math.log10(tone_fs) * 2) / 2
         return None, {"x1_peak": x1(step), "x2_peak": x2(step), "clips1": clips(step), "clips2": 0}
     return record
 
