@@ -195,7 +195,7 @@ OTA1 response), layout/plot.py and flow/plot.py (layouts).
 
 ## Runs
 
-All on 2026-12-21, on this project's 8-core machine.
+All on 2026-12-21 (C9 ran on into 2026-12-22), on this project's 8-core machine.
 
 | run | command | time | what it gave |
 |---|---|---|---|

@@ -209,10 +209,10 @@ vdd: 189.6 mV, but 56.2 dB, the sources squeezed; (B) the PMOS sources at 0.125 
 of their own (w = 240u l = 2u in 16 fingers under a 5 uA diode of w = 40u, a sixth bias branch): 195.8 mV,
 60.9 dB worst (ff_hot); (C) B with the triode device at w = 24u: 209.9 mV at ss_hot and 213.7 mV at
 ss_cold, so the row is met at every corner, with 58.0 dB worst (ss_hot; the gain row's limit is 55 dB,
-the plan's target 62), UGF 31.0 MHz and PM 81.9 deg as the base, OTA1 2.5 uA more at ss_hot plus the 5 uA
+the plan's target 62), UGF 31.0 MHz at ss_hot as the base and PM 81.9 deg worst (ff_hot), OTA1 2.5 uA more at ss_hot plus the 5 uA
 branch, and the thermal noise 22.13 uV at ff_hot (22.21 uV with flicker, against 23 uV), 1.1 uV over the
 base's schematic figure. (E) C with the sources at 0.25 uA/um: 209.3 mV, 56.3 dB, 21.49 uV. So the row
-can be met, at about 4 dB of gain at its worst corner and some noise; taking C means a new bias output
+can be met, at about 5 dB of gain at ss_hot (63.2 to 58.0 dB on the schematic) and some noise; taking C means a new bias output
 for OTA1, its PMOS sources redrawn eight times wider, and every OTA1 and loop row run again extracted.
 Not taken in this change: the next step for ota1_swing.
 
