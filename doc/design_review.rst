@@ -237,6 +237,10 @@ C9
   2026-12-22), the machine otherwise idle: SIGNOFF OPEN for both configurations in 80 min, every figure
   of C8 unchanged to the last digit but no_overload (-12.5 dBFS at ss_hot, as run M4), and all five
   planted faults caught.
+C10
+  ``bash .ci/run`` on a clean clone of commit e7504db with an empty HOME, 00:47 to 02:01 on 2026-12-22,
+  the machine otherwise idle: SIGNOFF OPEN for both configurations in 74 min, every figure of C9
+  unchanged, and all five planted faults caught.
 M4, SW0 to SWE, S1
   The model bench with the overload judged at the half-gain swing; ota1_swing's attempt 4 on the
   schematic; the settle deck at tt with its stop times from .csparam (design notes).

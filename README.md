@@ -40,10 +40,10 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 ## Results
 
 The results table of every row, with its limit, worst figure, corner, view and run, is in
-doc/datasheet.md, with the main curves. In short (runs of 2026-12-21, named there):
+doc/datasheet.md, with the main curves. In short (runs of 2026-12-21 and 22, named there):
 - Transistors, sc1 and ota1 extracted: dc_error 0.10 % of full scale at tt (C8) and 0.14 % worst over
-  the corners (ff_hot, run K1), with no wrong decision; power 240.9 uW (C8); every OTA, settling, offset
-  and noise row met (C8).
+  the corners (ff_hot, run K1), with no wrong decision; power 240.9 uW (C8); every settling, offset and
+  noise row and every OTA row but ota1_swing met (C8).
 - Model: sndr 81.65 dB worst (ff_hot, C8 and M2) against 78 dB; it agrees with the transistors' DC means
   within 0.12 % of full scale at every corner and input (limit 0.5 %, run A1).
 - Decimator: no failed check and no unknown output in Icarus; routed with 175 ns setup and 0.115 ns hold
@@ -60,12 +60,13 @@ script that joins Cs1's top plates (fails LVS), Ci2 left at the first plan's two
 (moves the model's figure and fails sndr), and a sinc2 window in the decimator, so valid rises one word
 early (fails decimator).
 
-CI time: the clean-clone run C9 (`bash .ci/run` on commit 39680a5 with an empty HOME, 23:23 to 00:42,
-the machine otherwise idle) took 80 min on 8 cores and gave SIGNOFF OPEN for both configurations, with
-every figure of C8 unchanged to the last digit but no_overload (run M4); all five planted faults were
-caught. C8 (commit f76b63b, 19:30 to 21:14) took 104 min, its runs 10 to 18 % slower than C7's; the landing
-CI of C7's work passed in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's
-records of those landings. Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
+CI time: the clean-clone run C10 (`bash .ci/run` on commit e7504db with an empty HOME, 00:47 to 02:01
+on 2026-12-22, the machine otherwise idle) took 74 min on 8 cores and gave SIGNOFF OPEN for both
+configurations, every figure equal to C9's (commit 39680a5, 23:23 to 00:42, 80 min), which equal C8's
+to the last digit but no_overload (run M4); all five planted faults were caught. C8 (commit f76b63b,
+19:30 to 21:14) took 104 min, its runs 10 to 18 % slower than C7's; the landing CI of C7's work passed
+in 68 min (4061 s) and that of C8's in 82 min (4890 s), the issue tracker's records of those landings.
+Each 210-cycle dc run takes about an hour at reltol 1e-4, so the twelve agreement runs
 stand outside CI in perf/agree.toml (`make agree`). The speed bar and the CI time are listed in
 signoff/pending; the design notes (Simulation time) record four attempts and an analysis (attempt 5)
 that puts the speed bar out of reach for this circuit on ngspice, and the CI time with it.

@@ -128,8 +128,9 @@ None of the 2,336 decisions judged in these twelve runs is wrong.
   which CI's time cannot hold; both rows stand in signoff/pending.
 - **integ1_settling** is met on the extracted integrator but stays pending while the settle fixture's
   other blocks (bias, clock generator, DAC driver, adder, second integrator) are undrawn.
-- CI takes longer than the 60 min set for it: 104 min on 8 cores (C8). A 210-cycle transistor run takes
-  62 to 73 min among CI's runs (C7, C8) against the 10 min speed bar (design notes, Simulation time).
+- CI takes longer than the 60 min set for it: 74 min on 8 cores (C10; 104 min in C8). A 210-cycle
+  transistor run takes 51 to 73 min (K1, C7 to C10) against the 10 min speed bar (design notes,
+  Simulation time, attempt 5).
 
 ## Integrator swing
 
@@ -195,7 +196,7 @@ OTA1 response), layout/plot.py and flow/plot.py (layouts).
 
 ## Runs
 
-All on 2026-12-21 (C9 ran on into 2026-12-22), on this project's 8-core machine.
+All on 2026-12-21 (C9 ran on into 2026-12-22, and C10 ran on 2026-12-22), on this project's 8-core machine.
 
 | run | command | time | what it gave |
 |---|---|---|---|
@@ -203,6 +204,7 @@ All on 2026-12-21 (C9 ran on into 2026-12-22), on this project's 8-core machine.
 | C7 | `bash .ci/run` on a clean clone of commit 97c6e6d, empty HOME | 14:40 to 16:01 | the transistor rows, dc at tt |
 | C8 | `bash .ci/run` on a clean clone of commit f76b63b, empty HOME | 19:30 to 21:14 | every C7 figure again, unchanged; the model's as M2; the decimator's as D3 and D4; the five faults caught |
 | C9 | `bash .ci/run` on a clean clone of commit 39680a5, empty HOME, the machine otherwise idle | 23:23 to 00:42 | every C8 figure again, unchanged, but no_overload as M4; the five faults caught; 80 min |
+| C10 | `bash .ci/run` on a clean clone of commit e7504db, empty HOME, the machine otherwise idle | 00:47 to 02:01 | every C9 figure again, unchanged; the five faults caught; 74 min |
 | K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |
 | W1 | `signoff sim signoff/filterforward.toml ota1_ac ota2` at the four corners | 18:26 to 18:28 | OTA responses and the 20 dB swings |
 | M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |

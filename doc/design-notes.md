@@ -209,11 +209,12 @@ vdd: 189.6 mV, but 56.2 dB, the sources squeezed; (B) the PMOS sources at 0.125 
 of their own (w = 240u l = 2u in 16 fingers under a 5 uA diode of w = 40u, a sixth bias branch): 195.8 mV,
 60.9 dB worst (ff_hot); (C) B with the triode device at w = 24u: 209.9 mV at ss_hot and 213.7 mV at
 ss_cold, so the row is met at every corner, with 58.0 dB worst (ss_hot; the gain row's limit is 55 dB,
-the plan's target 62), UGF 31.0 MHz at ss_hot as the base and PM 81.9 deg worst (ff_hot), OTA1 2.5 uA more at ss_hot plus the 5 uA
-branch, and the thermal noise 22.13 uV at ff_hot (22.21 uV with flicker, against 23 uV), 1.1 uV over the
-base's schematic figure. (E) C with the sources at 0.25 uA/um: 209.3 mV, 56.3 dB, 21.49 uV. So the row
-can be met, at about 5 dB of gain at ss_hot (63.2 to 58.0 dB on the schematic) and some noise; taking C means a new bias output
-for OTA1, its PMOS sources redrawn eight times wider, and every OTA1 and loop row run again extracted.
+the plan's target 62), UGF 31.0 MHz at ss_hot as the base and PM 81.9 deg worst (ff_hot), OTA1
+2.5 uA more at ss_hot plus the 5 uA branch, and the thermal noise 22.13 uV at ff_hot (22.21 uV with
+flicker, against 23 uV), 1.1 uV over the base's schematic figure. (E) C with the sources at 0.25 uA/um:
+209.3 mV, 56.3 dB, 21.49 uV. So the row can be met, at about 5 dB of gain at ss_hot (63.2 to 58.0 dB on
+the schematic) and some noise; taking C means a new bias output for OTA1, its PMOS sources redrawn eight
+times wider, and every OTA1 and loop row run again extracted.
 Not taken in this change: the next step for ota1_swing.
 
 **19. The loop fit read y inside the comparator's kickback.** The first loop fit read y as the
@@ -524,8 +525,8 @@ unmet, out of reach for this circuit on ngspice with the kit's PSP model; its pe
 The same numbers bound CI. Its three dc runs at tt take 51 to 73 min each (K1, C7, C8; 56 min in C9 on
 an otherwise idle machine), and signoff runs the planted faults (8.5 min in C9 and 11 min in C8, the
 model bench's four corners among them) after the specification's rows, so a CI run on 8 cores takes at
-least about 60 min whatever else is cut: over the model issue's 60 min and the corners issue's 45 min. With the twelve agreement runs it would
-carry fifteen runs of 51 to 73 min, at least 1.6 h of all 8 cores. ci-time stays pending with this
+least about 60 min whatever else is cut: over the model issue's 60 min and the corners issue's 45 min.
+With the twelve agreement runs it would carry fifteen runs of 51 to 73 min, at least 1.6 h of all 8 cores. ci-time stays pending with this
 bound; what can still shrink is the rest (settle and offset, 332 core-minutes in C8).
 
 ### What CI runs now
@@ -542,7 +543,9 @@ cores: dc runs of up to 73 min, settle 173 and offset 159 core-minutes, loop 61,
 core-minutes, so about 6 h on 2 cores, against 120 min. Its per-run times were 10 to 18 % longer than
 C7's on the same decks. The clean-clone CI run C9 (commit 39680a5, 23:23 to 00:42, the machine otherwise
 idle) took 80 min: the dc runs 56 min, settle and offset until 00:21, the loop runs until 00:34 and the
-faults 8.5 min, with every figure of C8 unchanged to the last digit but no_overload (failure 28).
+faults 8.5 min, with every figure of C8 unchanged to the last digit but no_overload (failure 28). C10
+(commit e7504db, 00:47 to 02:01 on 2026-12-22, idle) took 74 min with every figure of C9 unchanged: the
+dc runs 53 min, the faults 7 min.
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
@@ -649,8 +652,8 @@ the clip stays where failure 27 put it, for the loop's dynamics. The model and i
 unchanged. Run M4 (above): -1.0, -0.5, -12.5 and -1.0 dBFS at tt, ss_cold, ss_hot and ff_hot, so the
 stretch row is missed at ss_hot.
 
-Failure 27's change, checked again (the model and model.py read in full, against runs K1 and M4): the clip at the 20 dB
-point stands for the loop's dynamics. At ss_hot the transistors integrate past OTA1's half-gain swing
+Failure 27's change, checked again (the model and model.py read in full, against runs K1 and M4): the
+clip at the 20 dB point stands for the loop's dynamics. At ss_hot the transistors integrate past OTA1's half-gain swing
 (K1: x1 331 mV differential at din = -0.5 with 0.12 % error and no wrong decision), while the plan's
 clip stops x1 at 250 mV; with it the model read 41.2 dB at -6 dBFS and locked the zero-input loop into
 a pattern (failure 27).
@@ -866,8 +869,9 @@ bench. D5 is the same row on a patched copy.
 - OTA1's swing (row ota1_swing): failure 18. Attempt 4 (schematic only) meets the row at every corner
   with lower-density PMOS sources from a bias output of their own and vbpc nearer vdd, at 58.0 dB
   worst and 1.1 uV more thermal noise on the schematic; the next step is to take it with OTA1 and
-  integ1 redrawn and every OTA1 and loop row run again extracted, which would also lift no_overload at
-  ss_hot.
+  integ1 redrawn and every OTA1 and loop row run again extracted. It puts twice OTA1's swing at ss_hot at
+  0.42 V differential, above the 0.37 V that x1 reaches at -6 dBFS there; the model bench has not been
+  run on it, so its no_overload figure is not known.
 - The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles): cause
   not found. The speed bar is out of reach (Simulation time, attempt 5): even with no clock generator a
   cycle would take 2.5 times the bar's time.
