@@ -40,13 +40,14 @@ def rising_edges(t, v, level):
 
 
 def check(t, y, bs, vdd, cmpclk, fclk):
-    """Wrong decisions in the window: the bit read at k T against y at the comparator clock's rising
-    edge in the half period before it (cycle k - 1's decision). A bit left between the levels is wrong."""
+    """Wrong decisions in the window: the bit read at k T against y as the comparator clock rises in the
+    half period before it (cycle k - 1's decision). A bit left between the levels is wrong."""
     period = 1.0 / fclk
     half = 0.5 * vdd[0]
     if t[-1] < LAST * period:
         raise PostError(f"the run ends at {t[-1]:.4e} s, before the window's last bit")
-    edges = rising_edges(t, cmpclk, half)
+    # y as the clock passes 20 % of vdd, before the StrongARM's kickback moves it
+    edges = rising_edges(t, cmpclk, 0.2 * vdd[0])
     errors = judged = 0
     for k in range(FIRST, LAST + 1):
         mine = edges[(edges > (k - 0.5) * period) & (edges < k * period)]

@@ -39,11 +39,11 @@ def ramp(d_from=-0.5, d_to=0.5, n0=4, n1=44):
     return u_of_t
 
 
-def waveforms(loop, u_of_t, cycles, points_per_cycle=400, y_override=(), bs_level=None):
+def waveforms(loop, u_of_t, cycles, points_per_cycle=400, y_override=(), bs_level=None, cmpclk_rise_ns=0.0):
     """Sampled waveforms over whole cycles: states held in phase 1 and moving in phase 2, y reset in
-    phase 2, cmpclk pulses, bs switching 1 ns after each decision. y_override lists (from, to, value)
-    spans where y is forced; bs_level (cycle: volts) holds bs at that level after the cycle's
-    decision."""
+    phase 2, cmpclk pulses (rising linearly over cmpclk_rise_ns from each decision), bs switching 1 ns
+    after each decision. y_override lists (from, to, value) spans where y is forced; bs_level (cycle:
+    volts) holds bs at that level after the cycle's decision."""
     t = np.linspace(0.0, cycles * T, cycles * points_per_cycle + 1)
     n = np.minimum((t / T).astype(int), cycles - 1)
     phase = t / T - n
@@ -60,7 +60,8 @@ def waveforms(loop, u_of_t, cycles, points_per_cycle=400, y_override=(), bs_leve
     y_t = np.where((phase > 0.5) & (t > t_dec[n] + 3e-9), 0.0, y_t)
     for start, stop, value in y_override:
         y_t = np.where((t > start) & (t < stop), value, y_t)
-    cmpclk = np.where((t >= t_dec[n]) & (t < t_dec[n] + CMPCLK_HIGH_NS * 1e-9), VDD, 0.0)
+    rise = np.clip((t - t_dec[n]) / (cmpclk_rise_ns * 1e-9), 0.0, 1.0) if cmpclk_rise_ns > 0 else 1.0
+    cmpclk = np.where((t >= t_dec[n]) & (t < t_dec[n] + CMPCLK_HIGH_NS * 1e-9), VDD * rise, 0.0)
     levels = np.where(loop["bit"], VDD, 0.0)
     if bs_level:
         for k, value in bs_level.items():
@@ -74,7 +75,8 @@ def loop_case(cycles=46, u_of_t=None, ncrst=2, **coefficients):
     u_of_t = u_of_t or ramp()
     weights = tuple(coefficients.get(k, d) for k, d in (("wu", 0.04), ("w1", 0.32), ("w2", 0.64),
                                                           ("c", 0.0)))
-    extra = {k: coefficients.pop(k) for k in ("y_override", "bs_level") if k in coefficients}
+    extra = {k: coefficients.pop(k) for k in ("y_override", "bs_level", "points_per_cycle", "cmpclk_rise_ns")
+             if k in coefficients}
     loop = ideal_loop(cycles, u_of_t, ncrst=ncrst, **coefficients)
     loop["weights"] = weights
     w = waveforms(loop, u_of_t, cycles, **extra)

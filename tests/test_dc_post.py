@@ -72,6 +72,19 @@ class DcPostTest(unittest.TestCase):
         self.write(y_override=spans)
         self.assertEqual(self.figures()["decision_errors"], 0)
 
+    def test_y_read_before_the_kickback(self):
+        # y kicked to the wrong sign from 1.2 ns after the clock starts rising: the 20 % crossing (0.8 ns)
+        # reads it right, the 50 % crossing (2 ns) would read it wrong
+        loop, _ = synth.loop_case(cycles=CYCLES, u_of_t=constant_input(0.3))
+        spans = [(loop["t_dec"][k] + 1.2e-9, loop["t_dec"][k] + 5e-9, -0.05 if loop["bit"][k] else 0.05)
+                 for k in WINDOW]
+        self.write(y_override=spans, points_per_cycle=2000, cmpclk_rise_ns=4.0)
+        self.assertEqual(self.figures()["decision_errors"], 0)
+        late = [(loop["t_dec"][k] + 0.4e-9, loop["t_dec"][k] + 5e-9, -0.05 if loop["bit"][k] else 0.05)
+                for k in WINDOW]
+        self.write(y_override=late, points_per_cycle=2000, cmpclk_rise_ns=4.0)
+        self.assertGreater(self.figures()["decision_errors"], 150)
+
     def test_undecided_bit(self):
         self.write(bs_level={100: 0.6})
         self.assertEqual(self.figures()["decision_errors"], 1)
