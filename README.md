@@ -120,9 +120,10 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
 
 - `cells/`: one block a file, hand-written SPICE subcircuits (leaves: bias, ota1, ota2, sccmfb, tg, swn,
   inv, sc1, sc2, adder, strongarm, srlatch, clkgen, dacdrv; levels above: integ1, integ2, filterforward).
-- `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota2,
-  ota2_cm, settle, offset, noise, comp, adder, switch, speed), their shared fixtures and the post-scripts
-  of the dc and loop decks; the command benches' scripts (model, agree) and the datasheet's plot script.
+- `benches/`: plain ngspice decks, one per figure group (dc, power, loop, ota1_ac, ota1_cm, ota1_boost,
+  ota2, ota2_cm, settle, offset, noise, comp, adder, switch, speed), their shared fixtures and the
+  post-scripts of the dc and loop decks; the command benches' scripts (model, agree, and ota1_boost, which
+  cuts OTA1's gain-boost loops in signoff's netlist) and the datasheet's plot script.
 - `rtl/`: the sinc3 decimator (SystemVerilog); its bench is `benches/decim_tb.sv`.
 - `flow/`: the decimator's OpenROAD flow script, its config.mk and SDC, and the layout plot.
 - `model/`: the real-number model, filterforward_rnm.sv (SystemVerilog, Icarus). Its bench is

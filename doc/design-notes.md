@@ -5,7 +5,8 @@ plan, the simulation time, the corners at their crossings, the layout and the fi
 named by their command and time (on 2026-12-20, and on 2026-12-21 from 00:00, on this project's 8-core
 machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the same deck run
 by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
-circuit and the first layouts, 26 and 27 to the real-number model (section Model). Figures are on the schematic unless a view is named.
+circuit and the first layouts, 26 and 27 to the real-number model (section Model), 29 and 30 to the
+gain-boost bench (section Gain-boost loops). Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
 
@@ -854,6 +855,57 @@ signoff's own faults check was not completed for this fault. `signoff run signof
 --only faults -j 2` on a scratch copy holding only this [[fault]] (17:56) first runs every spec row on a
 clean copy, which is the hour-long spec stage of CI, so it was stopped at 18:06 while in the comparator
 bench. D5 is the same row on a patched copy.
+
+## Gain-boost loops (design review N3)
+
+benches/ota1_boost.py is a command bench on the netlist that signoff supplies (extracted ota1 and sc1).
+A plain deck cannot cut a net inside the flat extracted cell, so the script copies ota1 as ota1_boost_cut
+with the gate of every MOS whose gate is gb1 (gb2) moved onto a new port gb1g (gb2g); the booster's
+drain, its load and the net's wiring capacitors stay on gb1 (about 19 fF extracted, 9.3 fF of it to vss).
+It fails unless the net is in the cell, only MOS terminals and capacitors touch it, every moved gate
+is an NMOS between on and f1 (op and f2), a device still drives the net, and the moved fingers and width
+equal the schematic's (2 fingers of 30 um in all a side, in both views). benches/ota1_boost.sp puts
+Tian's probe at each cut (a voltage and a current run, T = (Tv Ti - 1)/(Tv + Ti + 2), ota1_cm's
+orientation) in two networks, each with its own bias block: "closed", the OTA integrating in phase 2,
+closed by sc1 (ota1_cm's phase-2 network), and "open", the loop broken at the OTA input (ota1_ac's
+network); both sides, both chopper states, 10 Hz to 10 GHz. The two differ at low frequency, where the
+booster's loop gain depends on the impedance at the cascode's drain: closed, x1 is held and T is flat
+(28.4 dB at tt, scratch deck explore.sp on the extracted ota1, 06:22; at 10 Hz the bench's DC paths
+take 0.7 dB of it); open, the output impedance is high and T rises from 19.7 dB at 10 Hz to 27.9 dB at
+300 kHz as the load capacitor takes over. Near the crossing they agree within 5 deg. A loop whose |T| does not cross 1 exactly once, from above, or whose feedback is
+not negative at 10 Hz, is printed in words and the bench exits non-zero. pm_deg is the smallest of the
+eight margins, with that loop's gain and UGF.
+
+The probe was checked on a scratch deck (probe_check.sp, 06:25): a two-pole loop broken at a
+loaded point (1 kOhm Thevenin into 10 kOhm || 1.59 pF) read T within 7e-11 of
+gm Rn Rg/(Rg + Ro)/((1 + s/p1)(1 + s/p2)), 56.45 deg against 56.45 deg.
+
+Runs: B1, `signoff sim signoff/filterforward.toml ota1_boost --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+-j 2` (06:28:16 to 06:29:08, ota1 and sc1 extracted, 19 to 27 s a corner), and S1, the same with
+`--schematic` at tt and ss_hot (06:29:24 to 06:29:38). Each figure is the smallest over both sides and
+both chopper states, which differ by at most 0.2 deg and 0.8 MHz:
+
+| corner | view | closed: T at 10 Hz, UGF, PM | open: T at 10 Hz, UGF, PM |
+|---|---|---|---|
+| tt | extracted | 27.71 dB, 120.2 MHz, 70.38 deg | 19.74 dB, 117.5 MHz, 71.64 deg |
+| ss_cold | extracted | 29.39 dB, 138.4 MHz, 68.32 deg | 23.97 dB, 135.6 MHz, 70.06 deg |
+| ss_hot | extracted | 25.58 dB, 89.63 MHz, 70.43 deg | 17.51 dB, 87.12 MHz, 72.16 deg |
+| ff_hot | extracted | 17.33 dB, 77.21 MHz, 66.74 deg | 6.16 dB, 73.58 MHz, 71.44 deg |
+| tt | schematic | 27.71 dB, 169.9 MHz, 70.19 deg | 19.74 dB, 166.1 MHz, 71.45 deg |
+| ss_hot | schematic | 25.58 dB, 125.4 MHz, 69.31 deg | 17.51 dB, 121.4 MHz, 71.33 deg |
+
+ota1_boost_pm (at least 45 deg) is met at every corner: 66.74 deg worst, ff_hot, extracted. The wiring
+on gb1 lowers the loops' UGF by about 30 % against the schematic and moves their margin by 1.1 deg at
+most. The
+boosters give least at ff_hot (17.3 dB in the closed network), where OTA1's gain is also at its lowest.
+
+**29. The cut read a comment as a device parameter.** cells/ota1.sp ends device lines with ';'
+comments; the first cut took '; 50 uA' after xmt's model for parameters and stopped. Fix: inline ';' and
+' $ ' comments are dropped as the subcircuit is read.
+
+**30. A probe source clashed with the bias source (scratch deck).** The first scratch deck named its
+current probe IiB, which ngspice reads as iib, the bench's bias source: "device already exists". The
+bench names its probes Vbk and Ibk, and each network's bias source ibc or ibo.
 
 ## Open
 
