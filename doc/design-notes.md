@@ -882,8 +882,9 @@ gm Rn Rg/(Rg + Ro)/((1 + s/p1)(1 + s/p2)), 56.45 deg against 56.45 deg.
 
 Runs: B1, `signoff sim signoff/filterforward.toml ota1_boost --corner tt,ss_cold,ss_hot,ff_hot --samples 0
 -j 2` (06:28:16 to 06:29:08, ota1 and sc1 extracted, 19 to 27 s a corner), and S1, the same with
-`--schematic` at tt and ss_hot (06:29:24 to 06:29:38). Each figure is the smallest over both sides and
-both chopper states, which differ by at most 0.2 deg and 0.8 MHz:
+`--schematic` at tt and ss_hot (06:29:24 to 06:29:38); on commit 3e0c702 again as B2 (06:31:52 to
+06:32:40, 21 to 23 s a corner) and S2 (06:32:41 to 06:32:56), every figure equal. Each figure is the
+smallest over both sides and both chopper states, which differ by at most 0.2 deg and 0.8 MHz:
 
 | corner | view | closed: T at 10 Hz, UGF, PM | open: T at 10 Hz, UGF, PM |
 |---|---|---|---|
