@@ -9,6 +9,8 @@
 #                and 2^18-point spectra on the model (build/model/records); make model-plots draws them
 #   make speed   30 cycles of the dc deck's circuit at tt, RUNS copies at once: seconds a cycle and
 #                ngspice's time points and iterations
+#   make watch   the speed deck at corner C and din D with perf/newton_watch.c preloaded: the time points
+#                whose Newton iterates put a node of a PSP device beyond 5 V, by nanosecond of the cycle
 #   make decim   the sinc3 decimator's self-checking bench in Icarus, driven by the real-number model
 #   make agree   outside CI: the transistor modulator against its model at every corner and DC input
 #                (perf/agree.toml, twelve runs of about an hour each, six at once)
@@ -20,7 +22,7 @@ C ?= tt
 RUNS ?= 8
 DECIM_DIR ?= build/decim
 
-.PHONY: sim test unit layout signoff bench speed crossings decim flow agree model-records model-plots clean
+.PHONY: sim test unit layout signoff bench speed watch crossings decim flow agree model-records model-plots clean
 
 sim:
 	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
@@ -66,6 +68,15 @@ speed:
 	    END {if (t == "") {print run ": no rusage in the log"; exit 1} \
 	         printf "%s: %.2f s a cycle, %d accepted and %d rejected time points, %d iterations\n", run, t/30, a, r, i}' $$log; \
 	done
+
+WATCH_DIR ?= build/watch
+D ?= 0.5
+watch:
+	@mkdir -p $(WATCH_DIR)
+	gcc -O2 -shared -fPIC -o $(WATCH_DIR)/newton_watch.so perf/newton_watch.c -ldl -lm
+	LD_PRELOAD=$(abspath $(WATCH_DIR))/newton_watch.so NEWTON_WATCH_LOG=newton_watch.txt \
+	  signoff sim perf/speed.toml speed --corner $(C) --at din=$(D) -j 1 --out $(WATCH_DIR) >/dev/null || true
+	@python3 perf/watch_summary.py $(WATCH_DIR)/spec/speed/*/newton_watch.txt
 
 # signoff sim exits non-zero where a row is missed; the records run on every corner's parameters anyway
 model-records:

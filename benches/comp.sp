@@ -17,6 +17,7 @@ Vdds vdds 0 {vdd}
 Vddd vddd 0 {vdd}
 Vcm cms 0 {vcm}
 Rcm cms vcm 50
+Cpcm vcm 0 1p
 
 .include clock_fixture.sp
 

@@ -19,7 +19,9 @@ vck  cks 0 PULSE(0 {vdd} 0 0.5n 0.5n {0.5/fclk-0.5n} {1/fclk})
 rck  cks ck 50
 * DAC data: 1 in even cycles, 0 in odd ones; q moves a quarter period into phase 1, while the DAC
 * switches are off (phase 2 of the cycle before runs on past ck's rising edge by the clock generator's delay)
-vq   q  0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
+vq   qs 0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
+* a logic gate's output resistance
+rq   qs q 1k
 * input: zero, then u0 = 40 mV differential from phase 2 of cycle N+15
 vu   u  0 PWL(0 0 {(nwin+15.75)/fclk} 0 {(nwin+15.75)/fclk+1n} 0.04)
 bip  inps 0 V = {vcm} + 0.5*v(u)

@@ -24,7 +24,9 @@ rck  cks ck 50
 * DAC data: 1 in even cycles, 0 in odd ones, 0 from cycle N on; q moves a quarter period into phase 1,
 * while the DAC switches are off (phase 2 runs on past ck's rising edge by the clock generator's delay)
 vqa  qa 0 PULSE(0 {vdd} {0.25/fclk} 0.2n 0.2n {1/fclk-0.2n} {2/fclk})
-bq   q  0 V = time < {(nstep+0.25)/fclk} ? v(qa) : 0
+bq   qs 0 V = time < {(nstep+0.25)/fclk} ? v(qa) : 0
+* a logic gate's output resistance
+rq   qs q 1k
 * input: zero, then +full scale from 2 ns into cycle N
 vstp s 0 PWL(0 0 {nstep/fclk+2n} 0 {nstep/fclk+3n} 1)
 * icm shifts the input's common mode from vcm (the allowed range is vcm +- 50 mV, see the README)

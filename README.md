@@ -76,8 +76,8 @@ that puts the speed bar out of reach for this circuit on ngspice, and the CI tim
 | signal | direction | domain | description |
 |---|---|---|---|
 | inp, inn | in | analog, 0.2 to 1.0 V per side | differential input, full scale 0.8 V differential peak; drive balanced about vcm: the input common mode must lie within vcm +- 50 mV (the virtual grounds sit at vcmi + vcm - input common mode); the benches drive each through 100 Ohm |
-| vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V (0.8 V differential: full scale); the benches drive each through 50 Ohm |
-| vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level; 50 Ohm in the benches |
+| vrefp, vrefn | in | analog reference | DAC levels, 1.0 V and 0.2 V (0.8 V differential: full scale); the benches drive each through 50 Ohm, with 1 pF of pad, ESD and package capacitance at the pin |
+| vcm | in | analog reference | 0.6 V: output common mode of both OTAs, adder reset level; 50 Ohm and 1 pF at the pin in the benches |
 | ibias | in | analog, current | 10 uA sourced into the pin (from vdd), which is a diode-connected NMOS to vss |
 | ck | in | digital, vdd | 2.56 MHz clock, 50 % duty; high is phase 1 (sampling); the benches drive it through 50 Ohm with 0.5 ns edges |
 | rst | in | digital, vdd, level | high: OTA inputs to vcmi, OTA outputs to vcm, CMFB preset, chopper in its straight state; release it during phase 1; 1 kOhm and a 1 ns edge in the benches |
