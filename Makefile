@@ -2,7 +2,8 @@
 #   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean
 #   make test    the measurement scripts' tests, the layouts, then every sign-off configuration (side by
 #                side); fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
-#   make layout  the drawn cells' GDS in build/gds (integ1 last: it reads the others)
+#   make layout  the drawn cells' GDS in build/gds (integ1 last: it reads the others), and the drawn leaves'
+#                extracted netlists with their parallel fingers merged in build/merged
 #   make bench B=settle C=ss_cold   one bench at one corner while designing
 #   make crossings  each block's shortest bench once at the corner crossings (perf/crossings.toml)
 #   make model-records  the model bench at every corner, then SNDR against amplitude, overload recovery
@@ -18,6 +19,7 @@ CONFIGS := signoff/filterforward.toml signoff/integ1.toml
 B ?= dc
 C ?= tt
 RUNS ?= 8
+MERGED := ota1 sc1
 DECIM_DIR ?= build/decim
 
 .PHONY: sim test unit layout signoff bench speed crossings decim flow agree model-records model-plots clean
@@ -46,11 +48,21 @@ signoff:
 	  esac; \
 	done; exit $$status
 
+# A leaf that does not match its schematic gets no merged netlist: signoff's lvs judges it, and every
+# simulation of it fails for the missing file.
 layout:
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/merged
 	@for script in layout/sc1.py layout/ota1.py layout/sccmfb.py layout/integ1.py; do \
 	  echo "klayout $$script"; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
+	done
+	@for cell in $(MERGED); do \
+	  rm -f build/merged/$$cell.spice; \
+	  if signoff extract layout/extract.toml $$cell; then \
+	    python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  else \
+	    echo "make layout: $$cell does not match its schematic, so build/merged/$$cell.spice is not written"; \
+	  fi; \
 	done
 
 bench:

@@ -12,7 +12,8 @@ sinc3 has a zero.
 The whole modulator runs at transistor level at every corner and mismatch sample its rows name. The
 first integrator is drawn (layout/integ1.py joining the drawn sc1, ota1 and sccmfb): DRC clean and
 matched in LVS in the integ1 configuration, and every row that uses sc1 or ota1 runs on their extracted
-netlists; the other blocks are simulated as schematics with estimated wire loads. The real-number model
+netlists, each set of parallel fingers written as one instance (layout/merge_fingers.py); the other
+blocks are simulated as schematics with estimated wire loads. The real-number model
 (model/filterforward_rnm.sv) runs at every corner from that corner's block figures, and the decimator
 (rtl/sinc3.sv) is checked against it in Icarus and routed through the kit's OpenROAD flow. The
 datasheet (doc/datasheet.md) holds every figure with its view and run; what is unmet or not run in CI
@@ -107,7 +108,8 @@ failed is on the pending list.
 
 While designing: `make bench B=settle C=ss_cold` prints one bench at one corner, `make speed` times 30
 cycles of the whole modulator (eight copies at once), `make crossings` runs each block's shortest bench at
-the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/`. `make decim` runs the
+the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/` and the merged extracted
+netlists of ota1 and sc1 to `build/merged/`. `make decim` runs the
 decimator's bench in Icarus (iverilog 13), and `make flow` routes the decimator through the kit's
 OpenROAD-flow-scripts in `$FLOW_HOME` into `build/flow/` (about 6 min on 2 cores) and prints its slack
 and violations. `make model-records` runs the model bench at the four corners and then the model's long
@@ -129,7 +131,8 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
   benches/model.py with model_params.py (block runs and capacitors to parameters), model_tb.sv,
   spectrum.py, and the records and plots scripts.
 - `layout/`: klayout.db scripts of the drawn cells (sc1, ota1, sccmfb and integ1, which joins them), their
-  primitives and the PNG renderer.
+  primitives and the PNG renderer; merge_fingers.py, which writes an extracted netlist with its parallel
+  fingers as one instance, and extract.toml, the configuration that gives it Magic's netlists.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
   copies of the specification's) and `pending`.
 - `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI).
