@@ -5,7 +5,8 @@ plan, the simulation time, the corners at their crossings, the layout and the fi
 named by their command and time (on 2026-12-20, and on 2026-12-21 from 00:00, on this project's 8-core
 machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the same deck run
 by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
-circuit and the first layouts, 26 and 27 to the real-number model (section Model). Figures are on the schematic unless a view is named.
+circuit and the first layouts, 26 and 27 to the real-number model (section Model), 29 and 30 to the
+merged extracted netlists (section Layout). Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
 
@@ -403,6 +404,75 @@ extracted integ1 with OTA1's first layout (`signoff sim signoff/integ1.toml sett
 (integration phase; 0.0073 % at the sampling phase's end), against 0.095 % on the schematic (C5), and
 0.0092 % at ss_cold (12:02 to 12:10); 0.0150 % at tt and 0.0105 % at ss_hot (12:15 to 12:23). Without the filterforward configuration's solver options (gear, reltol 1e-3) the
 ff_hot run stopped at 3.13 us, "timestep too small" at vrefp (11:57).
+
+**Parallel fingers merged (design review N5; layout/merge_fingers.py, runs of 2026-12-22).** Magic
+writes one transistor a finger: 82 in ota1 against the schematic's 29, and 28 in sc1 against 22 (its six
+12 um TG PMOS are two-finger PCells). `make layout` now takes Magic's netlists of both leaves (through
+layout/extract.toml) and merge_fingers.py writes build/merged/ota1.spice and sc1.spice, where fingers
+with the same model, gate, bulk, pair of diffusion nets in either order and every parameter but the
+junctions are one instance: 30 in ota1 (the schematic's 29 and the pair's two shorted dummies, which LVS
+drops) and 22 in sc1; capacitors and every other line are kept as Magic wrote them. Every configuration
+that simulates ota1 or sc1 extracted points its [[cell]] at these with `extracted`. The whole-modulator
+deck holds 345 PSP instances instead of 403.
+
+**29. Fingers merged with ng moved the extracted OTA1 by 0.5 % (kit).** The plan was one instance of
+w = n w_f and ng = n. The kit's models give the outer fringe capacitance per finger as cfrw = 2e-16/ng
+(NMOS) and 1e-16/ng (PMOS) F/um (sg13g2_moslv_parm.lib), so an instance of ng fingers carries one
+finger's fringe, not n. The sinks' ten 2.75 um fingers at tt showed 23.16 fF at the drain and 854.1 fF at
+the gate, one instance with ng = 10 18.22 and 844.2 fF (hand decks under the run folder, 06:22 to 06:28),
+and ota1_ac read a UGF of 29.015 MHz and a PM of 88.16 deg at tt against 28.873 MHz and 87.86 deg
+unmerged (22.911 against 22.801 MHz at ss_hot; signoff sim on a scratch configuration, 06:39 to 06:40).
+Fix: one instance of m = n copies of the finger as drawn (w per finger, so failure 1's current density
+holds), each with the fingers' mean as, ad, ps and pd. PSP multiplies every finger quantity by m, and its
+junction charge is linear in area and perimeter at one voltage, so the sum is kept; the same hand deck
+then read the fingers' figures to every printed digit. A finger written source-first gives its ad to the
+net on the merged instance's source side. A finger given as = 0 (the second shorted dummy of the pair,
+whose diffusion Magic gave to the first) is counted with the four values the kit computes for it, which
+is what the unmerged netlist simulated.
+
+**30. `signoff extract` needs the netlist it is to feed.** With `extracted` on ota1, `signoff extract
+signoff/filterforward.toml ota1` stopped with "there is no file build/merged/ota1.spice" (06:24). Fix:
+layout/extract.toml, the drawn leaves without `extracted`, whose Magic netlist is the sign-off
+configuration's, byte for byte. `signoff extract` also writes nothing and exits 1 where a layout does not
+match; `make layout` then goes on without that leaf's merged netlist, so that signoff's lvs judges the
+mismatch and every simulation of the leaf fails for the missing file. On a copy patched with
+tests/faults/sc1_lane_typo.patch, `make layout` and `signoff run signoff/integ1.toml --only lvs` failed lvs
+for sc1 and integ1 on the joined top plates (06:58), as the planted fault asks.
+
+Merged against unmerged (`signoff sim signoff/filterforward.toml BENCH --corner C --samples 0 -j 1`
+beside the same on a scratch copy of the configuration without `extracted`, two at once, 06:30 to 06:38;
+sc1 and ota1 extracted, the other blocks schematics):
+
+| bench, corner | merged | unmerged |
+|---|---|---|
+| ota1_ac tt: gain, UGF, PM, swing, cm_err | 67.263 dB, 28.873 MHz, 87.855 deg, 241.15 mV, -11.688 mV | the same |
+| ota1_ac ss_hot | 63.169 dB, 22.801 MHz, 87.562 deg, 125.29 mV, -11.64 mV | the same, swing 125.28 mV |
+| ota1_cm tt, ss_hot | 95.735 deg, 104.36 deg | the same |
+| noise tt, ss_hot (85 C): vin_uv, total_uv | 14.982, 15.178; 14.785, 15.063 uV | the same |
+| settle tt: error_pct, start_cm_mv | 0.011464 %, 1.299 mV | 0.011713 %, 1.2937 mV |
+| settle tt at icm -50 mV, +50 mV | 0.010961 %, 0.011968 % | 0.011459 %, 0.011968 % |
+
+Every figure of the three AC benches is the same to the printed digit but the ss_hot swing, whose
+half-gain points lie within 1.6 uV of each other (vhi, vlo in the logs; 125.286 against 125.285 mV, 8
+parts in 1e6). The settle deck hands its measures from one transient to the next as six-digit strings, so its error
+moves in steps of 1 uV of the 401 mV step (0.00025 %). From the full-precision measures in its logs the
+integration-phase error is 46.2 uV in both at icm 0 and 48.2 uV in both at +50 mV; at -50 mV it is 44.2
+against 46.4 uV, and the unmerged netlist with its instance lines in reverse order gives 44.2 uV and the
+merged figure 0.010961 % (06:39 to 06:45): the step history at reltol 1e-3. At reltol 1e-4 (scratch
+configurations, 06:45 to 06:56) the three read 50.2, 48.6 and 51.8 uV merged and 50.2, 48.5 and 51.8 uV
+unmerged, and start_cm 1.128 against 1.127 mV (1.299 against 1.294 mV at 1e-3). The sampling-phase
+error, 0.0058 % at 1e-3 and 0.0006 % at 1e-4 in both, is mostly the solver's at 1e-3. `signoff run signoff/integ1.toml --only lvs,pex` on the merged netlists (06:45:36 to 06:45:38):
+lvs and pex pass, ota1 30 devices and 13 ports, sc1 62 devices and 24 ports, integ1 113 devices.
+
+Speed: `make speed RUNS=1` in two scratch clones at once, this branch and cb0b10c (06:59 to 07:03, the
+machine's load under 1 before): 6.12 s a cycle merged against 7.41 s unmerged, 17 % less, at 19,292 and
+8,047 accepted and rejected points against 19,110 and 7,971 and 102,434 iterations against 101,657 (1.79
+against 2.19 ms an iteration). The settle runs above took 271 against 322 s at 1e-3 and 523 against 634 s
+at 1e-4. Mismatch is not the same draw by draw: the kit gives an instance of m copies one threshold and
+mobility draw with the spread of m independent fingers, but also one width and length draw (4 and 2 nm)
+for all copies instead of one each, slightly pessimistic; offset_mismatch was not run again. integ1's own
+flat netlist, which its settle bench in signoff/integ1.toml simulates, is not merged (127 transistors, 69
+merged).
 
 ## Simulation time (design review R7, F6, C4)
 
