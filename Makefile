@@ -48,8 +48,8 @@ signoff:
 	  esac; \
 	done; exit $$status
 
-# A leaf that does not match its schematic gets no merged netlist: signoff's lvs judges it, and every
-# simulation of it fails for the missing file.
+# A leaf that signoff cannot extract (a layout that does not match) gets no merged netlist: signoff's lvs
+# judges it, and every simulation of it fails for the missing file.
 layout:
 	@mkdir -p build/gds build/merged
 	@for script in layout/sc1.py layout/ota1.py layout/sccmfb.py layout/integ1.py; do \
@@ -61,7 +61,7 @@ layout:
 	  if signoff extract layout/extract.toml $$cell; then \
 	    python3 layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	  else \
-	    echo "make layout: $$cell does not match its schematic, so build/merged/$$cell.spice is not written"; \
+	    echo "make layout: signoff extract failed on $$cell (above), so build/merged/$$cell.spice is not written"; \
 	  fi; \
 	done
 
