@@ -21,7 +21,7 @@ CONFIGS := signoff/filterforward.toml signoff/integ1.toml
 B ?= dc
 C ?= tt
 RUNS ?= 8
-MERGED := ota1 sc1
+MERGED := ota1 sc1 integ1
 DECIM_DIR ?= build/decim
 
 .PHONY: sim test unit layout signoff bench speed watch crossings decim flow agree model-records model-plots clean
