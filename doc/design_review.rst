@@ -4,8 +4,9 @@ Design review
 Each finding of the design reviews, with its failing case, severity, the fix (or the reason for none) and
 the bench, row or run that covers it. The findings come from three reviews: the review of the
 architecture (R1 to R8), a second review of the plan (cases 1 and 2), and the review of the first cut
-with the review of the changed plan that followed it (F1 to F6, C1 to C4). Results name their run and view
-(schematic or extracted); runs are listed at the end.
+with the review of the changed plan that followed it (F1 to F6, C1 to C4), the review of the run-cost plan
+(S1 to S4) and the review of the landed circuit (N1 to N7). Results name their run and view (schematic or
+extracted); runs are listed at the end.
 
 Review of the architecture
 --------------------------
@@ -195,6 +196,105 @@ Review of the first cut and of the changed plan
      - The bar is 10 min a run with eight at once, measured by make speed.
      - Design notes, Simulation time. Still open after four recorded attempts and the analysis of attempt 5
        (speed-bar in signoff/pending).
+
+Review of the run-cost plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - The CI budget does not add up: twelve agreement runs with the rest need about 385 core-minutes at
+       best, about 200 min on 2 cores against 120, and a 210-cycle run at reltol 1e-3 stalls with a
+       probability near 0.76.
+     - serious
+     - The budget counts core-minutes per bench, with 2 cores binding; the decks stay at reltol 1e-4
+       until the stall's cause is cured; what else the run needs is named and measured.
+     - make speed before and after (7.41 against 6.12 s a cycle, the extracted fingers merged) and the
+       core-minute table of the last clean-clone run (design notes, Simulation time, the run-cost issue).
+       The stall's mechanism is found (a Newton retry from a rejected solution, with no voltage limiting
+       in the PSP model) but not cured after three attempts; the offset deck moved to 1e-4 as well
+       (failure 33). Still open: ci-time and speed-bar in signoff/pending; the agree bench stays in
+       perf/agree.toml.
+   * - S2
+     - With dc_error on the agree bench, which is not in CI, CI no longer judges the main function at tt.
+     - serious
+     - The dc bench stays in CI with the project row dc_error_tt (same inputs and limit) and
+       dc_decisions, until the agree bench runs in CI.
+     - Project rows dc_error_tt and dc_decisions (run C11); dc_error pending with its reason.
+   * - S3
+     - A faster clock generator shrinks the non-overlap gap below what the comparator needs at ff_hot.
+     - serious
+     - The gap set from the comparator at each corner, comp_deadline met at every corner and at the
+       crossings on a new generator before any deck adopts it.
+     - Rows comp_deadline, comp_decision, comp_errors. The RC-delay generator met them at the four
+       corners and the nine crossings (margin at least 1.238 ns, no wrong decision) but was not adopted:
+       it made the solver stall more often (design notes, attempt 6). The generator as built is
+       unchanged (run C11).
+   * - S4
+     - Drawing the planned blocks would still leave tg and swn, and so integ1_settling, on the schematic.
+     - serious
+     - tg and swn drawn too; clkgen drawn after its redesign.
+     - Not yet done: the next issue (the first integrator's fixture drawn). integ1_settling stays in
+       signoff/pending.
+
+Review of the landed circuit
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - N1
+     - dc_post.py read y as the comparator clock crossed 50 % of vdd, inside the kickback.
+     - moderate
+     - y read as the comparator clock passes 20 % of vdd, as loop_post.py does.
+     - tests/test_dc_post.py's kick between the 20 % and 50 % crossings; row dc_decisions (run C11).
+   * - N2
+     - Settling is taken in one chopper state only; the other reads 0.0895 % at ff_hot.
+     - moderate
+     - The step on an even and an odd cycle; the circuit mended where the other state misses.
+     - Not yet done: the swing issue (OTA1's swing met as drawn).
+   * - N3
+     - No bench shows the stability of OTA1's gain-boost loops.
+     - serious
+     - Each loop broken at its booster's output, in the integration-phase network.
+     - Locked row ota1_boost_pm (benches/ota1_boost.py). Result: 66.74 deg worst (ff_hot, extracted,
+       runs B1 and B2) against 45 deg.
+   * - N4
+     - The mirror comments claim a finger-width rule and a vbn replica that the netlists do not follow.
+     - minor
+     - True comments, and the devices where the rule matters.
+     - Not yet done: the swing issue.
+   * - N5
+     - The extracted OTA1 keeps one instance a finger (82 against 29).
+     - moderate
+     - Parallel fingers merged as m copies (layout/merge_fingers.py), where the figures stay equal.
+     - Every ota1_ac, ota1_cm and noise figure equal to the printed digit, merged against unmerged
+       (design notes, failure 31); whole-modulator deck 345 instances against 403; make speed 6.12
+       against 7.41 s a cycle.
+   * - N6
+     - vrefp and vrefn had almost no capacitance beside their 50 Ohm.
+     - moderate
+     - 1 pF of pad, ESD and package at vrefp, vrefn and vcm in every deck that holds the references.
+     - benches/supplies.sp and benches/comp.sp; the README's signal interface. It moved the offset
+       deck's ss_hot stall into the clean run, so that deck runs at reltol 1e-4 (failure 33).
+   * - N7
+     - The DAC data forced in settle and offset came from an ideal source with 0.2 ns edges.
+     - minor
+     - The data through 1 kOhm, a logic gate's output resistance.
+     - benches/settle.sp and benches/offset.sp; rows settling and offset_corners (run C11).
 
 Runs
 ----

@@ -109,7 +109,7 @@ failed is on the pending list.
 While designing: `make bench B=settle C=ss_cold` prints one bench at one corner, `make speed` times 30
 cycles of the whole modulator (eight copies at once), `make crossings` runs each block's shortest bench at
 the corner crossings outside CI, and `make layout` writes the GDS to `build/gds/` and the merged extracted
-netlists of ota1 and sc1 to `build/merged/`. `make decim` runs the
+netlists of ota1, sc1 and integ1 to `build/merged/`. `make decim` runs the
 decimator's bench in Icarus (iverilog 13), and `make flow` routes the decimator through the kit's
 OpenROAD-flow-scripts in `$FLOW_HOME` into `build/flow/` (about 6 min on 2 cores) and prints its slack
 and violations. `make model-records` runs the model bench at the four corners and then the model's long
@@ -136,7 +136,9 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
   fingers as one instance, and extract.toml, the configuration that gives it Magic's netlists.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
   copies of the specification's) and `pending`.
-- `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI).
+- `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI), and
+  newton_watch.c with watch_summary.py, which count the speed deck's time points whose Newton iterates
+  leave the rails (`make watch C=corner D=din`).
 - `tests/`: the measurement scripts' tests and `faults/`, the planted faults.
 - `doc/`: the datasheet, the design notes (failures, causes and fixes, changes to the plan, simulation
   time, crossings, the model and the decimator), the design review table and the datasheet's pictures.

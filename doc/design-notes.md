@@ -6,7 +6,8 @@ named by their command and time (on 2026-12-20, and on 2026-12-21 from 00:00, on
 machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENCH`, or the same deck run
 by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
 circuit and the first layouts, 26 and 27 to the real-number model (section Model), 29 and 30 to the
-gain-boost bench (section Gain-boost loops), 31 and 32 to the merged extracted netlists (section Layout).
+gain-boost bench (section Gain-boost loops), 31 and 32 to the merged extracted netlists (section Layout),
+33 to the run-cost issue (section Simulation time).
 Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
@@ -243,7 +244,9 @@ node is overloaded there (OTA1's fold nodes at 0.29 V, OTA2's at 0.27 V). The no
 first free node in the equation order, as ibias was before the references gained their source
 resistance. The planted offset fault's reruns stall the same way, as p2 falls, in about one ss_cold
 sample in three at 1e-3; no clean sample stopped in eight. The cause is not found; the dc, power and
-loop decks run at 1e-4. In the clean-clone CI run C5 the same stall voided one clean offset sample
+loop decks run at 1e-4. Later traced (Simulation time, the run-cost issue): a Newton retry from a
+rejected solution, with no voltage limiting in the PSP model, runs to kilovolts and NaN; three attempts
+on the circuit did not remove it. In the clean-clone CI run C5 the same stall voided one clean offset sample
 (ss_cold sample 11, 14.07 us, reltol 1e-3), so offset_mismatch and its planted fault are pending.
 
 **22. The loop bench had no operating point at ss_cold.** As failure 9: the search ended in NaN on every
@@ -472,8 +475,8 @@ against 2.19 ms an iteration). The settle runs above took 271 against 322 s at 1
 at 1e-4. Mismatch is not the same draw by draw: the kit gives an instance of m copies one threshold and
 mobility draw with the spread of m independent fingers, but also one width and length draw (4 and 2 nm)
 for all copies instead of one each, slightly pessimistic; offset_mismatch was not run again. integ1's own
-flat netlist, which its settle bench in signoff/integ1.toml simulates, is not merged (127 transistors, 69
-merged).
+flat netlist, which its settle bench in signoff/integ1.toml simulates, is merged the same way (127
+fingers as 69 instances, commit 49f0d80; lvs and pex pass).
 
 ## Simulation time (design review R7, F6, C4)
 
@@ -617,6 +620,76 @@ idle) took 80 min: the dc runs 56 min, settle and offset until 00:21, the loop r
 faults 8.5 min, with every figure of C8 unchanged to the last digit but no_overload (failure 28). C10
 (commit e7504db, 00:47 to 02:01 on 2026-12-22, idle) took 74 min with every figure of C9 unchanged: the
 dc runs 53 min, the faults 7 min.
+
+### The run-cost issue: a clock generator for the simulator, the stalls, merged fingers
+
+Runs of 2026-12-22 from 03:00 to 07:20 were made in the helpers' and the lead's scratch folders, which
+were not kept; their figures are as recorded at the time. Runs from 14:55 are in the lead's run folder.
+
+**Attempt 6 at the speed bar: an RC-delay clock generator (not taken).** A helper redesigned clkgen for
+the simulator: each phase a gate of ck and one of three delayed copies of it, the delays an rppd resistor
+into a MIM capacitor in place of gap2's long-channel stages, so that each phase is two or three stages
+from ck. On its own it met what the issue asks of a generator: comp_deadline, comp_decision and
+comp_errors at the four corners (decision 0.36 to 0.96 ns, gap 5.93 ns at ff_hot to 10.51 ns at
+ss_cold, deadline margin at least 1.307 ns, no wrong decision) and at the nine crossings (margin at least
+1.238 ns, no wrong decision); p1 before p1d by 0.95 to 1.92 ns and p2 before p2d by 1.11 to 2.23 ns; the
+chopper dividing by two and swapping 1.5 to 4.5 ns after p2 falls, after p2d; 8 to 11 uA from vdd (the
+present generator 9.8 uA at tt). Speed, side by side: the speed deck for 30 cycles at tt, reltol 1e-4,
+merged netlists, took 110.9 s against the present generator's 168.0 s (13,978 / 5,179 points and 77,331
+iterations against 19,287 / 8,012 and 101,651), 1.51 times faster; 20 cycles at reltol 1e-3, three at
+once, took 60.8 s against 76.8 s, with ideal pulses for the phases 35.0 s, so 1.74 times the ideal-pulse
+time against the issue's target of 1.3. It was not taken: at reltol 1e-3 seven of eight 60.5-cycle copies
+of the speed deck stalled (the present generator: one of five), and the settle deck stalled at ss_cold
+(both at icm 0 and at -50 mV, about 3 us) where the present generator runs through. A generator that
+makes the solver stall more often cannot serve the 1e-3 decks, and at 1e-4 it would have had every
+settle, offset, loop and dc row run again on a circuit whose stall rate is seven in eight at 1e-3. The
+clock generator stays as built; its target of 1.3 times the ideal-pulse time is not met.
+
+**Where the solution fails at reltol 1e-3 (failure 21, its mechanism).** Four tools were used:
+`set ngdebug`; a floating-point trap wrapper around ngspice; perf/newton_watch.c (`make watch`), which
+patches the PSP model's OSDI evaluation and counts the time points whose Newton iterates put any node
+beyond +-5 V or at NaN; and single-device decks.
+- The operating point's NaN is not the stall. Its first Newton iteration starts from all zeros, where
+  PSP's internal noise node (NOI, swign = 1) of an off device has a conductance of nearly zero, so the
+  matrix is singular there; gmin stepping cures it, and `noopiter` avoids it. A single PSP device at
+  +-1000 V on every terminal evaluates finite.
+- The stall, traced with the trap wrapper on the ss_hot, din = +0.5 copy (reltol 1e-3, stopped at
+  13.8891 us): the point at 13889.060 ns is accepted; the next, a 0.46 ns step across p2d's rise,
+  cmpclk's fall, the DAC drivers, the SR latch, the divider's enables and the adder's plates all at once,
+  needs 27 Newton iterations whose iterates leave the rails by volts, converges, and is rejected by the
+  truncation test. ngspice retries a shorter step starting from that rejected solution: the OSDI models
+  read the previous iterate with no predictor and no voltage limiting, so the first retry's iterates
+  run to -8.56 kV on one node and -5.1 kV on a DAC driver's internal node, then 1e28 and 1e93 V and
+  NaN in 1083 of 1526 unknowns. Every later retry, down to a step of 1.25e-20 s, starts from that NaN
+  vector, and ngspice stops with "timestep too small" at vrefp, the first unknown not pinned by a
+  source. No floating-point exception is raised inside PSP before its inputs are already kilovolts; the
+  kit's PSP has swigate, swgidl and swimpact set, whose currents grow without bound there.
+- How often iterates leave the rails (make watch's counts, the speed deck at ss_hot, din = +0.5, 20.5
+  cycles, reltol 1e-3): 178 time points with the present generator (1,668 rejected points, 87 s), 2 with
+  ideal phase pulses (371 rejected, 26 s), 231 with the RC-delay generator (50 s). The wild nodes are the
+  comparator's internals, the SR latch, the DAC drivers' stacks and the clock generator's stack nodes.
+
+So the trap is a Newton iteration on the full switching event, started from a rejected solution with no
+limiting in the model. Three attempts on the circuit to keep the iterates on the rails, each on the
+RC-delay generator, counted by make watch as above:
+1. ideal pulses for cmpclk alone: 165 wild points against 231;
+2. a slower cmpclk edge: 112 wild points, and the run still stalled;
+3. 2 fF of wiring capacitance on every internal node of the StrongARM, the SR latch and the DAC
+   drivers: 195 wild points.
+None removed the trap, and no circuit of the modulator's own is found whose switching event keeps a
+limitless model's Newton iterates bounded; the cure needs voltage limiting in the model or a predictor in
+the simulator, neither of which this project may change. As the issue allows after three attempts, the
+dc, power and loop decks keep reltol 1e-4, and the twelve agreement runs stay out of CI.
+
+**33. The offset deck stalled at ss_hot with the reference pins' capacitance.** The CI run of the
+previous stop (2026-12-22, failed after 2,084 s) failed its spec stage, and the planted sc1 fault could
+catch nothing: offset_corners had no value. `signoff sim offset` at the four corners (run O1, 14:56 to
+15:00) stopped at ss_hot with "timestep too small" at vrefp, 1.962 us, as p2 fell at the start of cycle
+5, once the bench's reference pins carried 1 pF of pad, ESD and package (design review N6). The same
+run at reltol 1e-4 (run O2, by hand from O1's folder, 15:09 to 15:12, 153 s alone) read 1.006 mV and a
+start common mode of 1.06 mV. Fix: the offset deck runs at reltol 1e-4 as the dc deck does (failure
+21's trap; the settle deck at 1e-3 ran through at every corner in run T1, 15:01 to 15:05, with C10's
+figures: 0.084999 % at ff_hot).
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
@@ -995,18 +1068,21 @@ bench names its probes Vbk and Ibk, and each network's bias source ibc or ibo.
   integ1 redrawn and every OTA1 and loop row run again extracted. It puts twice OTA1's swing at ss_hot at
   0.42 V differential, above the 0.37 V that x1 reaches at -6 dBFS there; the model bench has not been
   run on it, so its no_overload figure is not known.
-- The stalls at reltol 1e-3 (failure 21, seen again in the dc deck at din = +0.5 after five cycles): cause
-  not found. The speed bar is out of reach (Simulation time, attempt 5): even with no clock generator a
-  cycle would take 2.5 times the bar's time.
+- The stalls at reltol 1e-3 (failure 21): traced to a Newton retry from a rejected solution with no
+  voltage limiting in the PSP model; three attempts on the circuit did not cure it, so the dc, power, loop
+  and offset decks run at 1e-4 (Simulation time, the run-cost issue). The speed bar is out of reach
+  (attempt 5): even with no clock generator a cycle would take 2.5 times the bar's time.
+- The RC-delay clock generator (attempt 6) ran the speed deck 1.51 times faster at 1e-4 and met the
+  comparator's rows, but stalled seven of eight runs at 1e-3; not taken.
 - integ1_settling is met on the extracted integ1 but pending: its fixture's other blocks (bias, clkgen,
   inv, dacdrv, the adder, integ2's cells) are not drawn, and a row holds on the drawn netlists of every
   block its bench uses.
 - sccmfb is drawn inside integ1 only: it is one parametric schematic for two sizes (integ1's and
   integ2's), so it has no layout key of its own and runs as a schematic in the filterforward
   configuration.
-- The offset and settle decks run at reltol 1e-3, and whether a mismatch sample stalls there (failure
-  21) is decided by the exact netlist: all 30 ss_cold samples of each ran through in C6, on this
-  circuit; a change to any block in their fixture can move a stall into a sample.
+- The settle deck runs at reltol 1e-3, and whether a mismatch sample stalls there (failure 21) is
+  decided by the exact netlist: a change to any block in its fixture can move a stall into a sample,
+  as the references' pin capacitance did to the offset deck at ss_hot (failure 33).
 - ota1_cm and ota2_cm repeat Tian's loop break and servo side by side (a shared include would serve both).
 - layout/sccmfb.py's short_mos and kit.py's mos1 (two helpers, drawn at the same time) both draw a
   single-finger MOS with its contacts at one end; one primitive in kit.py would serve both, after which
