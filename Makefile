@@ -1,5 +1,6 @@
 # filterforward: the main job, the tests and the benchmarks.
-#   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean
+#   make sim     the whole modulator at typical for the three DC inputs, printing each weighted mean of
+#                the transistors and of the model (the agree bench)
 #   make test    the measurement scripts' tests, the layouts, then every sign-off configuration (side by
 #                side); fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 #   make layout  the drawn cells' GDS in build/gds (integ1 last: it reads the others), and the drawn leaves'
@@ -13,12 +14,12 @@
 #   make watch   the speed deck at corner C and din D with perf/newton_watch.c preloaded: the time points
 #                whose Newton iterates put a node of a PSP device beyond 5 V, by nanosecond of the cycle
 #   make decim   the sinc3 decimator's self-checking bench in Icarus, driven by the real-number model
-#   make agree   outside CI: the transistor modulator against its model at every corner and DC input
-#                (perf/agree.toml, twelve runs of about an hour each, six at once)
+#   make agree   the transistor modulator against its model at every corner and DC input, as CI runs it
+#                (twelve runs of about 20 min each, eight at once)
 #   make flow    the decimator through the kit's OpenROAD flow into build/flow: slack at the slow and fast
 #                corners and the routed layout's violations
 CONFIGS := signoff/filterforward.toml signoff/integ1.toml
-B ?= dc
+B ?= agree
 C ?= tt
 RUNS ?= 8
 MERGED := ota1 sc1 integ1
@@ -27,7 +28,7 @@ DECIM_DIR ?= build/decim
 .PHONY: sim test unit layout signoff bench speed watch crossings decim flow agree model-records model-plots clean
 
 sim:
-	signoff sim signoff/filterforward.toml dc --corner tt --samples 0 --at din=-0.5,0,0.5
+	signoff sim signoff/filterforward.toml agree --corner tt --samples 0 --at din=-0.5,0,0.5
 
 test: unit layout signoff
 
@@ -111,7 +112,7 @@ flow:
 	bash flow/run.sh
 
 agree:
-	signoff sim perf/agree.toml agree --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6 \
+	signoff sim signoff/filterforward.toml agree --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8 \
 	  --at din=-0.5,0,0.5 --out build/agree
 
 clean:

@@ -35,6 +35,8 @@ def transistor_points(folder):
     points = {}
     for run in sorted(glob.glob(os.path.join(folder, "*_din_*"))):
         m = re.match(r"(\w+?)_din_(-?[0-9.]+)$", os.path.basename(run))
+        if os.path.isdir(os.path.join(run, "transistors")):
+            run = os.path.join(run, "transistors")
         bits, _, _ = agree.transistor_bits(run, FCLK)
         din = float(m[2])
         points.setdefault(m[1], []).append((din, 100 * (model_params.weighted_mean(bits) - din)))

@@ -39,8 +39,8 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, the misma
 | signal | direction | description |
 |---|---|---|
 | inp, inn | in, analog | differential input, 0.2 to 1.0 V per side; the benches drive each through 100 Ohm |
-| vrefp, vrefn | in, analog | DAC levels; 50 Ohm each in the benches |
-| vcm | in, analog | output common mode of both OTAs and the adder's reset level; 50 Ohm in the benches |
+| vrefp, vrefn | in, analog | DAC levels; 50 Ohm and 1 pF of pad, ESD and package each in the benches |
+| vcm | in, analog | output common mode of both OTAs and the adder's reset level; 50 Ohm and 1 pF in the benches |
 | ibias | in, current | 10 uA sourced into a diode-connected NMOS |
 | ck | in, digital | the modulator and decimator clock; 50 Ohm and 0.5 ns edges in the benches |
 | rst | in, digital | high resets the OTAs, the CMFB, the chopper divider and the decimator; release it in phase 1 |
