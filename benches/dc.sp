@@ -1,5 +1,5 @@
 * dc: the whole modulator on transistors from reset, DC input din (fraction of full scale).
-* inp/inn = vcm +- 0.4 V * din (full scale is 0.8 V differential peak). rst falls in phase 1 of cycle 2.
+* inp/inn = vcm +- 0.4 V * din (full scale is 0.8 V differential peak). rst falls in phase 1 of cycle 4.
 * The bitstream bs is sampled on ck's rising edges (k T); cycles 11 to 210 (200 samples, after a start-up
 * window of 10 cycles) are averaged with triangular weights; the figure is |mean - din| in % of full scale.
 * dc_post.py then checks each latched bit against the sign of the adder's output at its decision.
@@ -8,12 +8,15 @@
 .include ../cells/filterforward.sp
 .include supplies.sp
 .include modulator.sp
+.param ncrst=4
 * figures read back by the control block
 vfc nfclk 0 {fclk}
 vdi ndin  0 {din}
 .save v(bs) v(vdd) v(nfclk) v(ndin) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.yp) v(xdut.yn)
 + v(xdut.cmpclk)
-.tran {1/fclk} {210.5/fclk} 0 10n
+* Start from power-up (uic) with rst high for four cycles: at ss_cold the operating-point search ends in
+* NaN on every node once the reference pins carry their 1 pF (design notes, failure 34), as in the loop deck.
+.tran {1/fclk} {210.5/fclk} 0 10n uic
 * reltol 1e-4 (the kit notes' cure for 'timestep too small' with SG13G2's MOS): at 1e-3 the 230-cycle runs
 * stalled at random points, named on the bias pin (design notes, failure 10); after OTA1's fold-node
 * overload was fixed (failure 14) two of three still stalled at 1e-3, 9 and 16 ns after ck falls (the

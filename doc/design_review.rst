@@ -289,7 +289,9 @@ Review of the landed circuit
      - moderate
      - 1 pF of pad, ESD and package at vrefp, vrefn and vcm in every deck that holds the references.
      - benches/supplies.sp and benches/comp.sp; the README's signal interface. It moved the offset
-       deck's ss_hot stall into the clean run, so that deck runs at reltol 1e-4 (failure 33).
+       deck's ss_hot run into failure 21's stall, so that deck runs at reltol 1e-4 (failure 33), and the
+       dc deck's operating point at ss_cold into failure 9's NaN, so that deck starts from power-up
+       (failure 34).
    * - N7
      - The DAC data forced in settle and offset came from an ideal source with 0.2 ns edges.
      - minor

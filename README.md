@@ -94,8 +94,9 @@ message when `PDK_ROOT` is unset), Icarus Verilog 13 for the model and the decim
 in `$FLOW_HOME` for the decimator's flow, and `signoff`. The plot scripts also need matplotlib
 (`python3 -m pip install matplotlib`); nothing in CI imports it.
 
-- Main job: `make sim` runs the whole modulator at typical for the three DC inputs (0 and +-0.5 of full
-  scale) and prints each triangular-weighted mean of 200 bitstream cycles.
+- Main job: `make sim` runs the whole modulator on transistors at typical for the three DC inputs (0 and
+  +-0.5 of full scale, about 20 min) and prints each triangular-weighted mean of 200 bitstream cycles,
+  beside the real-number model's mean for the same input (the agree bench).
 - Tests: `make test` runs the measurement scripts' tests (`python3 tests/run.py`), draws the layouts
   (`make layout`) and runs `signoff run` on each configuration in `signoff/`; it fails unless every
   verdict is SIGNOFF PASS or SIGNOFF OPEN. CI runs `bash .ci/run`, which calls it and prints
@@ -114,8 +115,8 @@ decimator's bench in Icarus (iverilog 13), and `make flow` routes the decimator 
 OpenROAD-flow-scripts in `$FLOW_HOME` into `build/flow/` (about 6 min on 2 cores) and prints its slack
 and violations. `make model-records` runs the model bench at the four corners and then the model's long
 records (SNDR against amplitude, overload recovery, 2^18-point spectra) into `build/model/records`, and
-`make model-plots` draws them. `make agree` runs the agreement bench outside CI (twelve transistor runs
-of about an hour, six at once), and `python3 benches/datasheet_plots.py DC MODEL OTA1` draws the
+`make model-plots` draws them. `make agree` runs the agreement bench at every corner and DC input as CI
+does (twelve transistor runs, eight at once), and `python3 benches/datasheet_plots.py DC MODEL OTA1` draws the
 datasheet's DC-error and OTA1 plots from the run folders it names.
 
 ## Layout of the repository
@@ -136,7 +137,7 @@ datasheet's DC-error and OTA1 plots from the run folders it names.
   fingers as one instance, and extract.toml, the configuration that gives it Magic's netlists.
 - `signoff/`: the two configurations (filterforward, models; integ1, analog), the locked limits (equal
   copies of the specification's) and `pending`.
-- `perf/`: the configurations of the speed, crossings and agreement benches (not run by CI), and
+- `perf/`: the configurations of the speed and crossings benches (not run by CI), and
   newton_watch.c with watch_summary.py, which count the speed deck's time points whose Newton iterates
   leave the rails (`make watch C=corner D=din`).
 - `tests/`: the measurement scripts' tests and `faults/`, the planted faults.

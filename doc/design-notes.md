@@ -7,7 +7,7 @@ machine); "signoff sim BENCH" means `signoff sim signoff/filterforward.toml BENC
 by hand from the folder it writes. Failures 1 to 14 belong to the first cut, 15 to 25 to the chopped
 circuit and the first layouts, 26 and 27 to the real-number model (section Model), 29 and 30 to the
 gain-boost bench (section Gain-boost loops), 31 and 32 to the merged extracted netlists (section Layout),
-33 to the run-cost issue (section Simulation time).
+33 and 34 to the run-cost issue (section Simulation time).
 Figures are on the schematic unless a view is named.
 
 ## Failures, causes and fixes
@@ -690,6 +690,15 @@ run at reltol 1e-4 (run O2, by hand from O1's folder, 15:09 to 15:12, 153 s alon
 start common mode of 1.06 mV. Fix: the offset deck runs at reltol 1e-4 as the dc deck does (failure
 21's trap; the settle deck at 1e-3 ran through at every corner in run T1, 15:01 to 15:05, with C10's
 figures: 0.084999 % at ff_hot).
+
+**34. The dc deck had no operating point at ss_cold.** In the clean-clone CI run C11, the first with
+the agree bench in CI, the three ss_cold runs stopped in under a minute: gmin and source stepping and the
+transient operating point all failed, "timestep too small; initial timepoint" at vrefp. The same deck
+cut to 2 ns (run P1, by hand from C11's folder, 16:00 to 16:02) failed the same way as built and found
+its operating point by dynamic gmin stepping with the three 1 pF pin capacitors of design review N6
+taken out, so the pins' capacitance is what moved the search into failure 9's NaN. K1's runs at ss_cold
+(without them) had found it. Fix: the dc deck starts from power-up (uic) with rst high for four cycles,
+as the loop, settle and offset decks do (failures 9 and 22); the window still starts at cycle 11.
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
