@@ -478,6 +478,16 @@ for all copies instead of one each, slightly pessimistic; offset_mismatch was no
 flat netlist, which its settle bench in signoff/integ1.toml simulates, is merged the same way (127
 fingers as 69 instances, commit 49f0d80; lvs and pex pass).
 
+The model's sndr at ss_hot moved from 82.14 to 81.44 dB with the merged netlists (the clean-clone run C11
+against the model bench at ss_hot on commit e7504db, run M5, 16:48 to 16:50), the worst corner moving
+from ff_hot (81.65 dB) to ss_hot. Every parameter the model takes was the same but OTA1's half-gain swing
+at ss_hot, 125.286 against 125.285 mV, and with it the fall exponent of its gain curve (5.45003 against
+5.44998). So a change of one part in 1e5 in one parameter changes the model's bitstream and its in-band
+noise (24.02 against 22.16 uV in the bench's one 2^18-cycle record): a spread of the single record, as
+failure 26 saw between the quarters of a record (81.4 to 83.0 dB), not a change of the circuit. The row
+keeps 3.4 dB of margin.
+
+
 ## Simulation time (design review R7, F6, C4)
 
 The benchmark is `make speed`: 30 cycles of the dc deck's circuit at tt, several copies at once, printing
