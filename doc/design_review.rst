@@ -170,9 +170,9 @@ Review of the first cut and of the changed plan
      - Design notes, Simulation time (attempt 3: solver settings and a profile; 74 % of the time is
        the PSP model; attempt 4: looser truncation tolerances break the comparator's regeneration or
        stall; attempt 5: the time follows the instance count, so no clock generator, however lean,
-       reaches the bar). Still open: a dc run takes about an hour; listed in signoff/pending (speed-bar). The
-       twelve agreement runs stand outside CI (perf/agree.toml), and model_agreement and
-       dc_error_corners are pending in CI, met in runs K1 and A1.
+       reaches the bar; attempt 6: an RC-delay clock generator, not taken). Still open: a dc run takes 23
+       to 30 min among CI's runs; listed in signoff/pending (speed-bar). Since the run-cost issue the
+       twelve agreement runs are in CI (run C12).
    * - C1
      - A divide-by-two of ck swaps the chopper inside a phase.
      - serious
@@ -220,14 +220,16 @@ Review of the run-cost plan
        core-minute table of the last clean-clone run (design notes, Simulation time, the run-cost issue).
        The stall's mechanism is found (a Newton retry from a rejected solution, with no voltage limiting
        in the PSP model) but not cured after three attempts; the offset deck moved to 1e-4 as well
-       (failure 33). Still open: ci-time and speed-bar in signoff/pending; the agree bench stays in
-       perf/agree.toml.
+       (failure 33). The agree bench runs in CI: C12 took 74.5 min on 8 cores, about 557 core-minutes,
+       about 4.6 h on 2 cores. Still open: ci-time and speed-bar in signoff/pending.
    * - S2
      - With dc_error on the agree bench, which is not in CI, CI no longer judges the main function at tt.
      - serious
      - The dc bench stays in CI with the project row dc_error_tt (same inputs and limit) and
        dc_decisions, until the agree bench runs in CI.
-     - Project rows dc_error_tt and dc_decisions (run C11); dc_error pending with its reason.
+     - The agree bench in CI, so dc_error is judged at tt on its runs and dc_decisions at every corner.
+       Result: dc_error 0.10 % (tt), dc_error_corners 0.14 % and model_agreement 0.12 % (ff_hot), none of
+       2,327 decisions wrong (run C12). The project row dc_error_tt stood until then.
    * - S3
      - A faster clock generator shrinks the non-overlap gap below what the comparator needs at ff_hot.
      - serious
@@ -236,7 +238,7 @@ Review of the run-cost plan
      - Rows comp_deadline, comp_decision, comp_errors. The RC-delay generator met them at the four
        corners and the nine crossings (margin at least 1.238 ns, no wrong decision) but was not adopted:
        it made the solver stall more often (design notes, attempt 6). The generator as built is
-       unchanged (run C11).
+       unchanged: comp_deadline 0.862 ns (ss_cold, run C12).
    * - S4
      - Drawing the planned blocks would still leave tg and swn, and so integ1_settling, on the schematic.
      - serious
@@ -260,7 +262,8 @@ Review of the landed circuit
      - dc_post.py read y as the comparator clock crossed 50 % of vdd, inside the kickback.
      - moderate
      - y read as the comparator clock passes 20 % of vdd, as loop_post.py does.
-     - tests/test_dc_post.py's kick between the 20 % and 50 % crossings; row dc_decisions (run C11).
+     - tests/test_dc_post.py's kick between the 20 % and 50 % crossings; row dc_decisions, 0 of 2,327
+       (run C12).
    * - N2
      - Settling is taken in one chopper state only; the other reads 0.0895 % at ff_hot.
      - moderate
@@ -296,12 +299,13 @@ Review of the landed circuit
      - The DAC data forced in settle and offset came from an ideal source with 0.2 ns edges.
      - minor
      - The data through 1 kOhm, a logic gate's output resistance.
-     - benches/settle.sp and benches/offset.sp; rows settling and offset_corners (run C11).
+     - benches/settle.sp and benches/offset.sp; rows settling 0.0850 % (ff_hot) and offset_corners
+       1.72 mV (ff_hot), run C12.
 
 Runs
 ----
 
-All on 2026-12-21 on this project's 8-core machine. The view is sc1 and ota1 extracted, the other blocks
+All on 2026-12-21 on this project's 8-core machine, but C10 to C12, B1, B2, O1, O2 and P1 (2026-12-22). The view is sc1 and ota1 extracted, the other blocks
 on their schematics, unless a result says otherwise; the OTA2, adder and comparator benches hold neither
 sc1 nor ota1, so their rows are schematic figures.
 
@@ -343,6 +347,18 @@ C10
   ``bash .ci/run`` on a clean clone of commit e7504db with an empty HOME, 00:47 to 02:01 on 2026-12-22,
   the machine otherwise idle: SIGNOFF OPEN for both configurations in 74 min, every figure of C9
   unchanged, and all five planted faults caught.
+C12
+  ``bash .ci/run`` on a clean clone of commit 723e415 with an empty HOME, 16:48 to 18:03 on 2026-12-22,
+  the machine otherwise idle: SIGNOFF OPEN for both configurations in 74.5 min, with the agree bench in
+  CI, and all five planted faults caught. (C11, on commit bc7516e, 15:25 to 16:43, lost its ss_cold
+  agree runs to design-notes failure 34.)
+B1, B2
+  ``signoff sim`` of ota1_boost at the four corners, extracted, on the branch and on commit 3e0c702
+  (06:28 and 06:32); the schematic at tt and ss_hot beside each.
+O1, O2, P1
+  The offset deck at the four corners at reltol 1e-3 (14:56 to 15:00; ss_hot stalled), the ss_hot run
+  again at 1e-4 (15:09 to 15:12), and the dc deck's operating point at ss_cold with and without the pin
+  capacitance (16:00 to 16:02): design notes, failures 33 and 34.
 M4, SW0 to SWE, S1
   The model bench with the overload judged at the half-gain swing; ota1_swing's attempt 4 on the
   schematic; the settle deck at tt with its stop times from .csparam (design notes).

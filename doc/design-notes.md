@@ -615,6 +615,8 @@ bound; what can still shrink is the rest (settle and offset, 332 core-minutes in
 
 ### What CI runs now
 
+(Until the run-cost issue; the agree bench has run in CI since, below.)
+
 The model's issue adds twelve agreement runs, each a 210-cycle dc run of about an hour among others (run
 K1's took 51 min each, six at once). Beside the 580 core-minutes that C7 needed they would take CI to
 about 160 min on 8 cores, past its time limit, so the agree bench stands in perf/agree.toml (`make
@@ -689,7 +691,7 @@ RC-delay generator, counted by make watch as above:
 None removed the trap, and no circuit of the modulator's own is found whose switching event keeps a
 limitless model's Newton iterates bounded; the cure needs voltage limiting in the model or a predictor in
 the simulator, neither of which this project may change. As the issue allows after three attempts, the
-dc, power and loop decks keep reltol 1e-4, and the twelve agreement runs stay out of CI.
+dc, power and loop decks keep reltol 1e-4 (and the offset deck moves to it, failure 33).
 
 **33. The offset deck stalled at ss_hot with the reference pins' capacitance.** The CI run of the
 previous stop (2026-12-22, failed after 2,084 s) failed its spec stage, and the planted sc1 fault could
@@ -709,6 +711,45 @@ its operating point by dynamic gmin stepping with the three 1 pF pin capacitors 
 taken out, so the pins' capacitance is what moved the search into failure 9's NaN. K1's runs at ss_cold
 (without them) had found it. Fix: the dc deck starts from power-up (uic) with rst high for four cycles,
 as the loop, settle and offset decks do (failures 9 and 22); the window still starts at cycle 11.
+
+**The agree bench in CI.** With the merged netlists a 210-cycle dc run at tt took 21 min among eight
+runs at once (run D1, `signoff sim dc` at tt, 15:00 to 15:22; 51 to 73 min in C7 to C10), so the agree
+bench moved from perf/agree.toml into signoff/filterforward.toml, as the run-cost issue allows once CI
+with it stays within 75 min on 8 cores. It makes the twelve transistor runs of model_agreement,
+dc_error (tt) and dc_error_corners, and dc_decisions now reads its runs at every corner; the dc bench and
+its project row dc_error_tt left CI with it, and `make sim` runs the agree bench at tt. The first
+clean-clone run with it, C11 (commit bc7516e, 15:25 to 16:43), lost its three ss_cold runs to
+failure 34; C12 (commit 723e415, `bash .ci/run` on a clean clone with an empty HOME, 16:48:31 to
+18:03:02, the machine otherwise idle but for one model-bench run of 2 min) took 74.5 min and gave
+SIGNOFF OPEN for both configurations: every row met but ota1_swing (125.286 mV at ss_hot) and
+integ1_settling (fixture undrawn), the stretch rows as before, and all five planted faults caught.
+dc_error 0.10 % at tt, dc_error_corners 0.14 % and model_agreement 0.12 % (both ff_hot, din = -0.5),
+none of 2,327 judged decisions wrong. The aim of 60 min is not met.
+
+Why a dc run now takes 21 to 30 min against C10's 53 min is only partly explained: the merged fingers
+give 17 % (make speed, failure 31), and the pins' 1 pF gives nothing measurable (`make speed RUNS=1` in
+scratch clones beside C11, 15:27 to 15:31: 11.69 s a cycle with them, 11.34 s on commit 330e5ec without,
+19,287 against 19,292 accepted points). The rest has not been analysed (the speed deck's 30 cycles
+hold the start-up, whose cost a cycle against the long run's was not measured).
+
+Core-minutes per bench in C12, from its run folders (each run's start and end; the flow uses 2 cores):
+
+| bench or fault | runs | core-minutes | from, to |
+|---|---|---|---|
+| agree (12 transistor runs, 23 to 30 min each, with their model runs) | 12 | 314.6 | 16:49 to 17:41 |
+| offset (4 corners, 30 ss_cold samples, reltol 1e-4) | 34 | 106.1 | 17:33 to 17:52 |
+| settle (4 corners, 2 input common modes, 30 samples) | 36 | 61.2 | 17:19 to 17:50 |
+| loop | 4 | 18.8 | 17:52 to 17:57 |
+| integ1's settle (integ1 configuration) | 4 | 11.5 | 16:49 to 16:52 |
+| comp, power, model, adder, flow | 14 | 22.8 | 17:16 to 17:54 |
+| ota1_ac, ota1_boost, ota1_cm, ota2, ota2_cm, noise, decim, switch | 29 | 5.0 | 17:17 to 17:52 |
+| planted faults (sc1_topplate_width 10.4, adder 3.6, sc2 2.5, decimator 0.1, integ1's lane typo) | 14 | 16.7 | 17:57 to 18:03 |
+| total | | about 557 | |
+
+The spec stage took 4,076 s and the faults 335 s after it. On 2 cores the same work would take about
+4.6 h against 120 min; the twelve agreement runs alone need about 2.6 h there, so the 2-core budget
+(S1: 240 core-minutes with the fault tail) cannot hold the specification's agreement rows at this cost
+a run, and ci-time stays pending, out of reach.
 ## Model
 
 The real-number model (model/filterforward_rnm.sv) is the loop filter written out. Each integrator is
@@ -881,7 +922,7 @@ record).
 
 ### Agreement with the transistors
 
-The agree bench (benches/agree.py, in perf/agree.toml) runs the dc deck through signoff's header and
+The agree bench (benches/agree.py, in signoff/filterforward.toml since the run-cost issue) runs the dc deck through signoff's header and
 netlist at the corner and din, reads the bits at ck's rising edges and the decision check from its
 dcwave.txt, runs the block decks and the model at the same corner and din, and prints error_pct_fs
 (model mean against transistor mean, the same triangular weights of cycles 11 to 210) and
@@ -903,6 +944,16 @@ past OTA1's half-gain swing of 250 mV differential, with the mean 0.12 % of full
 `signoff sim perf/agree.toml agree --corner tt --at din=0 -j 1`, 18:45 to 19:48, 62 min among the other
 runs): transistor mean -0.0006 (as in C7), model mean 0.0000, error_pct_fs 0.06 % and dc_error_pct_fs
 0.06 %, no wrong decision of 195.
+
+The same bench in the clean-clone CI run C12 (commit 723e415, 2026-12-22; the dc deck from power-up,
+failure 34; ota1 and sc1 extracted and merged), all twelve runs:
+
+| corner | transistor means at -0.5, 0, +0.5 | model means | worst agreement | worst dc error | decisions judged, wrong |
+|---|---|---|---|---|---|
+| tt | -0.5010, -0.0006, +0.5001 | -0.5002, 0.0000, +0.5002 | 0.08 % | 0.10 % | 585, 0 |
+| ss_cold | -0.5010, -0.0002, +0.5001 | -0.5002, 0.0000, +0.5002 | 0.08 % | 0.10 % | 586, 0 |
+| ss_hot | -0.5010, -0.0002, +0.5000 | -0.5002, 0.0000, +0.5000 | 0.08 % | 0.10 % | 575, 0 |
+| ff_hot | -0.5014, -0.0008, +0.5002 | -0.5002, 0.0000, +0.5002 | 0.12 % | 0.14 % | 581, 0 |
 
 ## Corners at their crossings
 
@@ -1072,9 +1123,8 @@ bench names its probes Vbk and Ibk, and each network's bias source ibc or ibo.
 
 ## Open
 
-- The agreement bench (perf/agree.toml) runs outside CI, so model_agreement and dc_error_corners are
-  pending in CI although met in runs K1 and A1: CI can take them once a 210-cycle run is several times
-  faster (the speed bar).
+- The agree bench runs in CI (C12: 74.5 min on 8 cores, against the run-cost issue's bound of 75 min and
+  its aim of 60); on 2 cores CI would take about 4.6 h (ci-time, pending).
 - The model's clip at each OTA's 20 dB point (failure 27) was checked against run K1 and OTA1's measured
   gain curve (failure 28): it stays for the loop's dynamics, and overload is judged at the plan's swing.
 - sndr_typical (stretch) reads 83.15 dB at tt against 84 dB (M2). Without its input noise the model at tt
