@@ -27,7 +27,7 @@ DECIM_DIR ?= build/decim
 
 .PHONY: sim test unit layout signoff bench speed watch crossings decim flow agree model-records model-plots clean
 
-sim:
+sim: layout
 	signoff sim signoff/filterforward.toml agree --corner tt --samples 0 --at din=-0.5,0,0.5
 
 test: unit layout signoff
@@ -68,10 +68,10 @@ layout:
 	  fi; \
 	done
 
-bench:
+bench: layout
 	signoff sim signoff/filterforward.toml $(B) --corner $(C) --samples 0
 
-speed:
+speed: layout
 	signoff sim perf/speed.toml speed --corner tt -j $(RUNS) --out build/speed \
 	  --at din=$$(python3 -c "print(','.join(str(round(-0.5+i/max($(RUNS)-1,1),3)) for i in range($(RUNS))))") >/dev/null
 	@for log in build/speed/spec/speed/*/run.log; do \
@@ -84,7 +84,7 @@ speed:
 
 WATCH_DIR ?= build/watch
 D ?= 0.5
-watch:
+watch: layout
 	@mkdir -p $(WATCH_DIR)
 	gcc -O2 -shared -fPIC -o $(WATCH_DIR)/newton_watch.so perf/newton_watch.c -ldl -lm
 	LD_PRELOAD=$(abspath $(WATCH_DIR))/newton_watch.so NEWTON_WATCH_LOG=newton_watch.txt \
@@ -92,14 +92,14 @@ watch:
 	@python3 perf/watch_summary.py $(WATCH_DIR)/spec/speed/*/newton_watch.txt
 
 # signoff sim exits non-zero where a row is missed; the records run on every corner's parameters anyway
-model-records:
+model-records: layout
 	-signoff sim signoff/filterforward.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1 --out build/model
 	python3 benches/model_records.py build/model/spec/model build/model/records
 
 model-plots:
 	python3 benches/model_plots.py build/model/records
 
-crossings:
+crossings: layout
 	signoff sim perf/crossings.toml ota1_ac ota1_cm ota2 ota2_cm comp switch settle --out build/crossings \
 	  --corner ss_1v08_m40,ff_1v08_85,ss_1v32_85,ff_1v32_m40,sf_1v2_27,fs_1v2_27,ff_wcs_1v32_85,ss_bcs_1v08_m40,ss_bcs_1v08_85
 
@@ -111,7 +111,7 @@ decim:
 flow:
 	bash flow/run.sh
 
-agree:
+agree: layout
 	signoff sim signoff/filterforward.toml agree --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8 \
 	  --at din=-0.5,0,0.5 --out build/agree
 
