@@ -15,7 +15,7 @@
 #                whose Newton iterates put a node of a PSP device beyond 5 V, by nanosecond of the cycle
 #   make decim   the sinc3 decimator's self-checking bench in Icarus, driven by the real-number model
 #   make agree   the transistor modulator against its model at every corner and DC input, as CI runs it
-#                (twelve runs of about 20 min each, eight at once)
+#                (twelve runs of 23 to 30 min each, eight at once)
 #   make flow    the decimator through the kit's OpenROAD flow into build/flow: slack at the slow and fast
 #                corners and the routed layout's violations
 CONFIGS := signoff/filterforward.toml signoff/integ1.toml

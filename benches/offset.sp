@@ -35,7 +35,7 @@ vnw  nnw   0 {nwin}
 * stopped as p2 fell ("timestep too small", design notes)
 .tran 0.1n {(nwin+20.2)/fclk} 0 2n uic
 * reltol 1e-4, as the dc deck: at 1e-3 the ss_hot run stopped with 'timestep too small' as p2 fell in
-* cycle 5 once the reference pins carried their 1 pF (design notes, failure 21)
+* cycle 5 once the reference pins carried their 1 pF (design notes, failures 21 and 33)
 .options reltol=1e-4
 .control
 set num_threads=1

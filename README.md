@@ -91,7 +91,7 @@ in `$FLOW_HOME` for the decimator's flow, and `signoff`. The plot scripts also n
 (`python3 -m pip install matplotlib`); nothing in CI imports it.
 
 - Main job: `make sim` runs the whole modulator on transistors at typical for the three DC inputs (0 and
-  +-0.5 of full scale, about 20 min) and prints each triangular-weighted mean of 200 bitstream cycles,
+  +-0.5 of full scale, 25 to 26 min each among eight runs in C12) and prints each triangular-weighted mean of 200 bitstream cycles,
   beside the real-number model's mean for the same input (the agree bench).
 - Tests: `make test` runs the measurement scripts' tests (`python3 tests/run.py`), draws the layouts
   (`make layout`) and runs `signoff run` on each configuration in `signoff/`; it fails unless every
