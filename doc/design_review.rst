@@ -5,8 +5,8 @@ Each finding of the design reviews, with its failing case, severity, the fix (or
 the bench, row or run that covers it. The findings come from three reviews: the review of the
 architecture (R1 to R8), a second review of the plan (cases 1 and 2), and the review of the first cut
 with the review of the changed plan that followed it (F1 to F6, C1 to C4), the review of the run-cost plan
-(S1 to S4) and the review of the landed circuit (N1 to N7). Results name their run and view (schematic or
-extracted); runs are listed at the end.
+(S1 to S4), the review of the landed circuit (N1 to N7) and the review of the drawn layouts' tap spacing
+(L1). Results name their run and view (schematic or extracted); runs are listed at the end.
 
 Review of the architecture
 --------------------------
@@ -302,10 +302,40 @@ Review of the landed circuit
      - benches/settle.sp and benches/offset.sp; rows settling 0.0850 % (ff_hot) and offset_corners
        1.72 mV (ff_hot), run C12.
 
+Review of the drawn layouts' tap spacing
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - LU.b, read as every part of N+Activ outside NWell within 20 um of a substrate tie: in OTA1's NMOS
+       row the sinks' lower halves, four 22.2 um five-finger units in ABBA, had a tap column after every
+       second unit only, so the middle of each pair lay about 23 um from a tap, in four places, in ota1
+       and in integ1, which holds it (integ1:drc:ota1/LU.b and integ1:drc:integ1/LU.b). The kit's deck
+       passes them: it flags only an N+Activ region that touches no part of the grown tap.
+     - serious
+     - A vss tap column on both sides of each of the four units (layout/ota1.py); every part then lies
+       within about 12 um of a tap, each unit has the same neighbours, and row A is 5.8 um longer.
+     - A KLayout script run by hand (not in CI, not committed), which grows the ptap by 20 um in 0.5 um
+       octagon steps as the kit's deck does and keeps every part of N+Activ outside NWell left outside
+       it, and likewise P+Activ in NWell against the ntap (LU.a). On commit 6d612fc's GDS it found the
+       four parts in each of ota1 and integ1 (04:00); on the GDS that C13's clean clone of 8641af8 drew,
+       no part in sc1, ota1, sccmfb or integ1 (2026-12-24, 05:28). Run C13: drc 0 errors and lvs matched
+       on sc1, ota1 and integ1; ota1_gain 62.31 dB, ota1_ugf 22.78 MHz, ota1_boost_pm 67.06 deg,
+       settling 0.0850 % and integ1_settling 0.0840 % (ff_hot), extracted.
+
 Runs
 ----
 
-All on 2026-12-21 on this project's 8-core machine, but C10 to C12, B1, B2, O1, O2 and P1 (2026-12-22). The view is sc1 and ota1 extracted, the other blocks
+All on 2026-12-21 on this project's 8-core machine, but C10 to C12, B1, B2, O1, O2 and P1 (2026-12-22)
+and C13 (2026-12-24). The view is sc1 and ota1 extracted, the other blocks
 on their schematics, unless a result says otherwise; the OTA2, adder and comparator benches hold neither
 sc1 nor ota1, so their rows are schematic figures.
 
@@ -352,6 +382,10 @@ C12
   the machine otherwise idle: SIGNOFF OPEN for both configurations in 74.5 min, with the agree bench in
   CI, and all five planted faults caught. (C11, on commit bc7516e, 15:25 to 16:43, lost its ss_cold
   agree runs to design-notes failure 34.)
+C13
+  ``bash .ci/run`` on a clean clone of commit 8641af8 (OTA1's tap columns of L1) with an empty HOME,
+  04:02 to 05:17 on 2026-12-24, the machine otherwise idle: SIGNOFF OPEN for both configurations in
+  74.5 min, and all five planted faults caught.
 B1, B2
   ``signoff sim`` of ota1_boost at the four corners, extracted, on the branch and on commit 3e0c702
   (06:28 and 06:32); the schematic at tt and ss_hot beside each.

@@ -41,32 +41,33 @@ D = 1 when yp > yn (v = +0.8 V differential). NTF (1 - z^-1)^2, STF 1.
 ## Results
 
 The results table of every row, with its limit, worst figure, corner, view and run, is in
-doc/datasheet.md, with the main curves. In short (runs of 2026-12-21 and 22, named there):
+doc/datasheet.md, with the main curves. In short (runs of 2026-12-21 to 24, named there):
 - Transistors, sc1 and ota1 extracted: dc_error 0.10 % of full scale at tt and 0.14 % worst over the
-  corners (dc_error_corners, ff_hot), with none of 2,327 judged decisions wrong; power 240.9 uW; every
-  settling, offset and noise row and every OTA row but ota1_swing met, ota1_boost_pm 66.74 deg at
-  ff_hot (all C12).
-- Model: sndr 81.44 dB worst (ss_hot, C12) against 78 dB; it agrees with the transistors' DC means within
-  0.12 % of full scale at every corner and input (model_agreement, limit 0.5 %, C12).
+  corners (dc_error_corners, ff_hot), with none of 2,330 judged decisions wrong; power 240.9 uW; every
+  settling, offset and noise row and every OTA row but ota1_swing met, ota1_boost_pm 67.06 deg at
+  ff_hot (all C13).
+- Model: sndr 81.78 dB worst (ss_hot, C13) against 78 dB; it agrees with the transistors' DC means within
+  0.12 % of full scale at every corner and input (model_agreement, limit 0.5 %, C13).
 - Decimator: no failed check and no unknown output in Icarus; routed with 175 ns setup and 0.115 ns hold
-  slack at the worse corner and no violation (C12).
-- Misses: ota1_swing (125.3 mV per side at ss_hot against 200 mV, C12, after three recorded attempts) and
-  the stretch rows sndr_typical (83.15 dB against 84 dB, C12) and no_overload (-12.5 dBFS at ss_hot
+  slack at the worse corner and no violation (C13).
+- Misses: ota1_swing (125.3 mV per side at ss_hot against 200 mV, C13, after three recorded attempts) and
+  the stretch rows sndr_typical (82.82 dB against 84 dB, C13) and no_overload (-12.5 dBFS at ss_hot
   against -2 dBFS, where x1 passes OTA1's half-gain swing; met at the other corners). integ1_settling is
   met on the extracted integrator but pending until the settle fixture's other blocks are drawn.
 
 Planted faults, each a patch applied to a copy: a width typo on one Cs1 top-plate switch (fails
-offset_corners), C2's bottom plate wired to x1 (fails adder_w2), a lane-table slip in the integ1 layout
+offset_corners), C2's bottom plate wired to x1 (fails adder_w2), a lane-table slip in the sc1 layout
 script that joins Cs1's top plates (fails LVS), Ci2 left at the first plan's two units so that k2 = 0.5
 (moves the model's figure and fails sndr), and a sinc2 window in the decimator, so valid rises one word
 early (fails decimator).
 
-CI time: the clean-clone run C12 (`bash .ci/run` on commit 723e415 with an empty HOME, 16:48 to 18:03 on
-2026-12-22, the machine otherwise idle) took 74.5 min on 8 cores and gave SIGNOFF OPEN for both
-configurations, with the agree bench's twelve 210-cycle transistor runs in it (23 to 30 min each) and all
-five planted faults caught. That is about 557 core-minutes, about 4.6 h on 2 cores against 120 min, so
-the speed bar and the CI time stay in signoff/pending; the design notes (Simulation time) record six
-attempts at the speed bar, the stall at reltol 1e-3 traced to its mechanism, and the core-minute table.
+CI time: the clean-clone run C13 (`bash .ci/run` on commit 8641af8 with an empty HOME, 04:02 to 05:17 on
+2026-12-24, the machine otherwise idle) took 74.5 min on 8 cores and gave SIGNOFF OPEN for both
+configurations, with the agree bench's twelve 210-cycle transistor runs in it (22 to 24 min each) and all
+five planted faults caught, as C12 did. C12's core-minute table counts about 557 core-minutes, about
+4.6 h on 2 cores against 120 min, so the speed bar and the CI time stay in signoff/pending; the design
+notes (Simulation time) record six attempts at the speed bar, the stall at reltol 1e-3 traced to its
+mechanism, and the core-minute table.
 
 ## Signal interface
 

@@ -57,49 +57,49 @@ figure over the corners and samples the row names.
 
 | row | limit | worst | corner | view | run | status |
 |---|---|---|---|---|---|---|
-| dc_error | at most 1 % of full scale | 0.10 % | tt, din -0.5 | extracted | C12 | met |
-| dc_error_corners | at most 1 % of full scale | 0.14 % | ff_hot, din -0.5 | extracted | C12 | met |
-| model_agreement | at most 0.5 % of full scale | 0.12 % | ff_hot, din -0.5 | model and extracted | C12 | met |
-| sndr | at least 78 dB | 81.44 dB | ss_hot | model | C12 | met |
-| ota1_gain | at least 55 dB | 62.31 dB | ff_hot | extracted | C12 | met |
-| ota1_ugf | at least 20 MHz | 22.80 MHz | ss_hot | extracted | C12 | met |
-| ota1_pm | at least 60 deg | 83.09 deg | ff_hot | extracted | C12 | met |
-| ota1_cmfb_pm | at least 45 deg | 93.41 deg | ff_hot | extracted | C12 | met |
-| ota1_boost_pm | at least 45 deg | 66.74 deg | ff_hot | extracted | C12 | met |
-| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | schematic | C12 | met |
-| ota2_cmfb_pm | at least 45 deg | 91.87 deg | tt | schematic | C12 | met |
-| settling | at most 0.1 % | 0.0850 % | ff_hot | extracted | C12 | met |
-| settling_mismatch | at most 0.1 % | 0.0449 % | ss_cold, sample 26 of 30 | extracted | C12 | met |
-| offset_mismatch | at most 8 mV | 0.927 mV | ss_cold, sample 13 of 30 | extracted | C12 | met |
-| noise (85 C) | at most 25 uV | 16.21 uV | ff_hot | extracted | C12 | met |
-| power | at most 350 uW | 240.9 uW | tt | extracted | C12 | met |
-| decimator | 0 failed checks | 0 | | logic | C12 | met |
-| decimator_reset | 0 unknown outputs | 0 | | logic | C12 | met |
-| decimator_setup_slack | at least 0 ns | 175.19 ns | fast | routed | C12 | met |
-| decimator_hold_slack | at least 0 ns | 0.115 ns | fast | routed | C12 | met |
-| decimator_violations | 0 | 0 | | routed | C12 | met |
-| integ1_settling | at most 0.1 % | 0.0840 % | ff_hot | extracted integ1 | C12 | met; pending while the fixture's other blocks are undrawn |
-| integ1 DRC, LVS | 0 errors, a match | 0, matched | | drawn | C12 | met |
-| sndr_typical (stretch) | at least 84 dB | 83.15 dB | tt | model | C12 | **missed** |
-| no_overload (stretch) | at least -2 dBFS | -12.5 dBFS (-1.0, -0.5 and -1.0 at tt, ss_cold, ff_hot) | ss_hot | model | C12 | **missed** |
-| dc_decisions (project) | 0 wrong decisions | 0 of 2,327 | every corner | extracted | C12 | met |
-| noise_total (project) | at most 23 uV | 16.37 uV | ff_hot | extracted | C12 | met |
-| model_noise (project) | within 1 dB of noise_total | 0.27 dB | ss_hot | model | C12 | met |
-| ota1_swing (project) | at least 200 mV per side | 125.3 mV | ss_hot | extracted | C12 | **missed** |
-| ota2_swing (project) | at least 200 mV per side | 222.4 mV | ss_hot | schematic | C12 | met |
-| settle_start_cm, offset_start_cm (project) | at most 10 mV | 6.40 mV | ss_cold | extracted | C12 | met |
-| offset_corners (project) | at most 8 mV | 1.72 mV | ff_hot | extracted | C12 | met |
-| settling_input_cm (project) | at most 0.1 % | 0.0374 % | ss_cold, vcm - 50 mV | extracted | C12 | met |
-| loop_k1, loop_k2, loop_w1, loop_w2 (project) | at most 5 % each | 0.67 % (k2) | ff_hot | extracted | C12 | met |
-| loop_decisions (project) | 0 wrong decisions | 0 | every corner | extracted | C12 | met |
-| adder_w1, adder_w2 (project) | at most 5 % each | 0.142 % (w2) | ss_cold | schematic | C12 | met |
-| comp_deadline (project) | at least 0 ns | 0.862 ns | ss_cold | schematic | C12 | met |
-| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | schematic | C12 | met |
-| comp_errors (project) | 0 wrong decisions | 0 | every corner | schematic | C12 | met |
-| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | extracted | C12 | met |
+| dc_error | at most 1 % of full scale | 0.10 % | tt, din -0.5 | extracted | C13 | met |
+| dc_error_corners | at most 1 % of full scale | 0.14 % | ff_hot, din -0.5 | extracted | C13 | met |
+| model_agreement | at most 0.5 % of full scale | 0.12 % | ff_hot, din -0.5 | model and extracted | C13 | met |
+| sndr | at least 78 dB | 81.78 dB | ss_hot | model | C13 | met |
+| ota1_gain | at least 55 dB | 62.31 dB | ff_hot | extracted | C13 | met |
+| ota1_ugf | at least 20 MHz | 22.78 MHz | ss_hot | extracted | C13 | met |
+| ota1_pm | at least 60 deg | 83.03 deg | ff_hot | extracted | C13 | met |
+| ota1_cmfb_pm | at least 45 deg | 93.40 deg | ff_hot | extracted | C13 | met |
+| ota1_boost_pm | at least 45 deg | 67.06 deg | ff_hot | extracted | C13 | met |
+| ota2_pm | at least 45 deg | 86.72 deg | ff_hot | schematic | C13 | met |
+| ota2_cmfb_pm | at least 45 deg | 91.87 deg | tt | schematic | C13 | met |
+| settling | at most 0.1 % | 0.0850 % | ff_hot | extracted | C13 | met |
+| settling_mismatch | at most 0.1 % | 0.0574 % | ss_cold, sample 26 of 30 | extracted | C13 | met |
+| offset_mismatch | at most 8 mV | 0.939 mV | ss_cold, sample 13 of 30 | extracted | C13 | met |
+| noise (85 C) | at most 25 uV | 16.18 uV | ff_hot | extracted | C13 | met |
+| power | at most 350 uW | 240.9 uW | tt | extracted | C13 | met |
+| decimator | 0 failed checks | 0 | | logic | C13 | met |
+| decimator_reset | 0 unknown outputs | 0 | | logic | C13 | met |
+| decimator_setup_slack | at least 0 ns | 175.19 ns | fast | routed | C13 | met |
+| decimator_hold_slack | at least 0 ns | 0.115 ns | fast | routed | C13 | met |
+| decimator_violations | 0 | 0 | | routed | C13 | met |
+| integ1_settling | at most 0.1 % | 0.0840 % | ff_hot | extracted integ1 | C13 | met; pending while the fixture's other blocks are undrawn |
+| integ1 DRC, LVS | 0 errors, a match | 0, matched | | drawn | C13 | met |
+| sndr_typical (stretch) | at least 84 dB | 82.82 dB | tt | model | C13 | **missed** |
+| no_overload (stretch) | at least -2 dBFS | -12.5 dBFS (-1.0 at tt, ss_cold and ff_hot) | ss_hot | model | C13 | **missed** |
+| dc_decisions (project) | 0 wrong decisions | 0 of 2,330 | every corner | extracted | C13 | met |
+| noise_total (project) | at most 23 uV | 16.34 uV | ff_hot | extracted | C13 | met |
+| model_noise (project) | within 1 dB of noise_total | 0.32 dB | ss_hot | model | C13 | met |
+| ota1_swing (project) | at least 200 mV per side | 125.3 mV | ss_hot | extracted | C13 | **missed** |
+| ota2_swing (project) | at least 200 mV per side | 222.4 mV | ss_hot | schematic | C13 | met |
+| settle_start_cm, offset_start_cm (project) | at most 10 mV | 6.40 mV | ss_cold | extracted | C13 | met |
+| offset_corners (project) | at most 8 mV | 1.72 mV | ff_hot | extracted | C13 | met |
+| settling_input_cm (project) | at most 0.1 % | 0.0382 % | ss_cold, vcm - 50 mV | extracted | C13 | met |
+| loop_k1, loop_k2, loop_w1, loop_w2 (project) | at most 5 % each | 0.67 % (k2) | ff_hot | extracted | C13 | met |
+| loop_decisions (project) | 0 wrong decisions | 0 | every corner | extracted | C13 | met |
+| adder_w1, adder_w2 (project) | at most 5 % each | 0.142 % (w2) | ss_cold | schematic | C13 | met |
+| comp_deadline (project) | at least 0 ns | 0.862 ns | ss_cold | schematic | C13 | met |
+| comp_decision (project) | at most 3 ns | 0.96 ns | ss_cold | schematic | C13 | met |
+| comp_errors (project) | 0 wrong decisions | 0 | every corner | schematic | C13 | met |
+| switch_ron (project) | at most 5 kOhm | 2.33 kOhm | ss_cold | extracted | C13 | met |
 
 DC means of 200 cycles (triangular weights) and the agreement between the model and the transistors, in %
-of full scale (the agree bench in the clean-clone CI run C12; the same comparison on earlier runs, A1, is
+of full scale (the agree bench in the clean-clone CI run C13; the same comparison on earlier runs, A1, is
 in the design notes, Agreement with the transistors):
 
 | corner | transistors at -0.5, 0, +0.5 | model at -0.5, 0, +0.5 | agreement, worst | transistors' error, worst |
@@ -107,9 +107,9 @@ in the design notes, Agreement with the transistors):
 | tt | -0.5010, -0.0006, +0.5001 | -0.5002, 0.0000, +0.5002 | 0.08 | 0.10 |
 | ss_cold | -0.5010, -0.0002, +0.5001 | -0.5002, 0.0000, +0.5002 | 0.08 | 0.10 |
 | ss_hot | -0.5010, -0.0002, +0.5000 | -0.5002, 0.0000, +0.5000 | 0.08 | 0.10 |
-| ff_hot | -0.5014, -0.0008, +0.5002 | -0.5002, 0.0000, +0.5002 | 0.12 | 0.14 |
+| ff_hot | -0.5014, -0.0008, +0.5003 | -0.5002, 0.0000, +0.5002 | 0.12 | 0.14 |
 
-None of the 2,327 decisions judged in these twelve runs is wrong.
+None of the 2,330 decisions judged in these twelve runs is wrong.
 
 ## Misses
 
@@ -118,19 +118,21 @@ None of the 2,327 decisions judged in these twelve runs is wrong.
   the schematic only that meets it at every corner at 58.0 dB worst, not yet drawn. The loop still
   works there, since OTA1 still has 40 dB at 207 mV per side and 20 dB at 311 mV at ss_hot (design
   notes, failure 27); the model takes that curve, and the transistors carried x1 to 331 mV differential
-  at ss_hot with a DC error of 0.12 % (K1; 0.10 % in C12).
-- **sndr_typical** (stretch): 83.15 dB at tt against 84 dB (M2, C8). The model without input noise read
-  84.61 dB at tt (a script on the model bench's tt parameters, 18:18; design notes, Open), so the stretch needs the NTF's zeros optimised as well as a quieter front end.
-- **no_overload** (stretch): met at tt, ss_cold and ff_hot (-1.0, -0.5 and -1.0 dBFS) and missed at
+  at ss_hot with a DC error of 0.12 % (K1; 0.10 % in C13).
+- **sndr_typical** (stretch): 82.82 dB at tt against 84 dB (C13; 83.15 dB in M2 and C8). The model
+  without input noise read 84.61 dB at tt (a script on the model bench's tt parameters, 18:18; design
+  notes, Open), so the stretch needs the NTF's zeros optimised as well as a quieter front end.
+- **no_overload** (stretch): met at tt, ss_cold and ff_hot (-1.0 dBFS each, C13) and missed at
   ss_hot, -12.5 dBFS: there x1 passes OTA1's half-gain swing (0.25 V differential) at every step from
   -12 dBFS, 0.34 V at -12 dBFS (M4). It is the ota1_swing miss seen from the loop; the loop itself keeps
-  working there (sndr 81.44 dB at -6 dBFS, C12; 82.14 dB in M2, the spread of the model bench's one
+  working there (sndr 81.78 dB at -6 dBFS, C13; 82.14 dB in M2, the spread of the model bench's one
   record, design notes, Parallel fingers merged).
 - **integ1_settling** is met on the extracted integrator but stays pending while the settle fixture's
   other blocks (bias, clock generator, DAC driver, adder, second integrator) are undrawn.
-- CI takes longer than the 45 min set for it: 74.5 min on 8 cores with the twelve agreement runs (C12),
-  about 4.6 h of work on 2 cores against 120 min. A 210-cycle transistor run takes 23 to 30 min among
-  CI's runs (C12) against the 10 min speed bar (design notes, Simulation time).
+- CI takes longer than the 45 min set for it: 74.5 min on 8 cores with the twelve agreement runs (C13,
+  as C12), about 4.6 h of work on 2 cores against 120 min (C12's core-minute table). A 210-cycle
+  transistor run takes 22 to 24 min among CI's runs (C13; 23 to 30 in C12) against the 10 min speed bar
+  (design notes, Simulation time).
 
 ## Integrator swing
 
@@ -196,7 +198,8 @@ OTA1 response), layout/plot.py and flow/plot.py (layouts).
 
 ## Runs
 
-All on 2026-12-21 (C9 ran on into 2026-12-22; C10, C12 and B1 ran on 2026-12-22), on this project's 8-core machine.
+All on 2026-12-21 (C9 ran on into 2026-12-22; C10, C12 and B1 ran on 2026-12-22, C13 on 2026-12-24), on
+this project's 8-core machine.
 
 | run | command | time | what it gave |
 |---|---|---|---|
@@ -205,8 +208,9 @@ All on 2026-12-21 (C9 ran on into 2026-12-22; C10, C12 and B1 ran on 2026-12-22)
 | C8 | `bash .ci/run` on a clean clone of commit f76b63b, empty HOME | 19:30 to 21:14 | every C7 figure again, unchanged; the model's as M2; the decimator's as D3 and D4; the five faults caught |
 | C9 | `bash .ci/run` on a clean clone of commit 39680a5, empty HOME, the machine otherwise idle | 23:23 to 00:42 | every C8 figure again, unchanged, but no_overload as M4; the five faults caught; 80 min |
 | C10 | `bash .ci/run` on a clean clone of commit e7504db, empty HOME, the machine otherwise idle | 00:47 to 02:01 | every C9 figure again, unchanged; the five faults caught; 74 min |
-| C12 | `bash .ci/run` on a clean clone of commit 723e415, empty HOME, the machine otherwise idle | 16:48 to 18:03 | every row of the results table (the agree bench's twelve runs among them); the five faults caught; 74.5 min |
-| B1 | `signoff sim signoff/filterforward.toml ota1_boost` at the four corners, and with `--schematic` at tt and ss_hot | 06:28 to 06:29 | the gain-boost loops (design notes, Gain-boost loops); C12 read the same |
+| C12 | `bash .ci/run` on a clean clone of commit 723e415, empty HOME, the machine otherwise idle | 16:48 to 18:03 | every row of the results table as C13 but the figures that C13 changed; the five faults caught; 74.5 min |
+| C13 | `bash .ci/run` on a clean clone of commit 8641af8 (OTA1 with a tap column on both sides of each five-finger sink unit), empty HOME, the machine otherwise idle | 04:02 to 05:17 | every row of the results table (the agree bench's twelve runs among them); the five faults caught; 74.5 min |
+| B1 | `signoff sim signoff/filterforward.toml ota1_boost` at the four corners, and with `--schematic` at tt and ss_hot | 06:28 to 06:29 | the gain-boost loops (design notes, Gain-boost loops); C12 read the same, C13 67.06 deg at ff_hot |
 | K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |
 | W1 | `signoff sim signoff/filterforward.toml ota1_ac ota2` at the four corners | 18:26 to 18:28 | OTA responses and the 20 dB swings |
 | M2 | `signoff sim signoff/filterforward.toml model` at the four corners | 18:28 to 18:31 | sndr, overload, model_noise, the model's parameters |
