@@ -6,7 +6,7 @@ the bench, row or run that covers it. The findings come from three reviews: the 
 architecture (R1 to R8), a second review of the plan (cases 1 and 2), and the review of the first cut
 with the review of the changed plan that followed it (F1 to F6, C1 to C4), the review of the run-cost plan
 (S1 to S4), the review of the landed circuit (N1 to N7) and the review of the drawn layouts' tap spacing
-(L1). Results name their run and view (schematic or extracted); runs are listed at the end.
+(G1). Results name their run and view (schematic or extracted); runs are listed at the end.
 
 Review of the architecture
 --------------------------
@@ -314,7 +314,7 @@ Review of the drawn layouts' tap spacing
      - Severity
      - Fix
      - Covered by, and result
-   * - L1
+   * - G1
      - LU.b, read as every part of N+Activ outside NWell within 20 um of a substrate tie: in OTA1's NMOS
        row the sinks' lower halves, four 22.2 um five-finger units in ABBA, had a tap column after every
        second unit only, so the middle of each pair lay about 23 um from a tap, in four places, in ota1
@@ -383,7 +383,7 @@ C12
   CI, and all five planted faults caught. (C11, on commit bc7516e, 15:25 to 16:43, lost its ss_cold
   agree runs to design-notes failure 34.)
 C13
-  ``bash .ci/run`` on a clean clone of commit 8641af8 (OTA1's tap columns of L1) with an empty HOME,
+  ``bash .ci/run`` on a clean clone of commit 8641af8 (OTA1's tap columns of G1) with an empty HOME,
   04:02 to 05:17 on 2026-12-24, the machine otherwise idle: SIGNOFF OPEN for both configurations in
   74.5 min, and all five planted faults caught.
 B1, B2

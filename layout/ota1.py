@@ -124,13 +124,14 @@ xp_end = x
 
 # Row A: input chopper under the pair with a vss tap between switches (each g riser then has vss, not
 # another switch's clock, beside it), the sinks' upper halves as six units a side in ABBA ABBA ABBA, their
-# lower halves as two five-finger units a side in ABBA with a tap between each, folding cascodes ABBA,
-# boosters, output chopper NMOS.
+# lower halves as two five-finger units a side in ABBA, folding cascodes ABBA, boosters, output chopper NMOS.
+# The lower halves' units are 22 um wide, so each needs a tap on both sides to keep its middle within 20 um
+# of one (LU.b).
 arow = [("tap", "vss"), (4, 0.3, "ch", "inp", "g1"), ("tap", "vss"), (4, 0.3, "ch", "inn", "g2"),
         ("tap", "vss"), (4, 0.3, "chx", "inp", "g2"), ("tap", "vss"), (4, 0.3, "chx", "inn", "g1"),
         ("tap", "vss")]
 arow += inter("ABBA" * 3, (9.165, 1, "cmg", "m1", "f1"), (9.165, 1, "cmg", "m2", "f2"), "vss", 6) + [("tap", "vss")]
-arow += inter("ABBA", (13.75, 4, "cmg", "vss", "m1", 5), (13.75, 4, "cmg", "vss", "m2", 5), "vss", 1)  # 22 um units
+arow += inter("ABBA", (13.75, 4, "cmg", "vss", "m1", 5), (13.75, 4, "cmg", "vss", "m2", 5), "vss", 1)
 arow += [("tap", "vss")]
 arow += inter("ABBA", (15, 0.5, "gb1", "f1", "on"), (15, 0.5, "gb2", "f2", "op")) + [("tap", "vss")]
 arow += [(3, 1, "f1", "vss", "gb1"), (3, 1, "f2", "vss", "gb2"), ("tap", "vss"),             # boosters

@@ -208,7 +208,7 @@ this project's 8-core machine.
 | C8 | `bash .ci/run` on a clean clone of commit f76b63b, empty HOME | 19:30 to 21:14 | every C7 figure again, unchanged; the model's as M2; the decimator's as D3 and D4; the five faults caught |
 | C9 | `bash .ci/run` on a clean clone of commit 39680a5, empty HOME, the machine otherwise idle | 23:23 to 00:42 | every C8 figure again, unchanged, but no_overload as M4; the five faults caught; 80 min |
 | C10 | `bash .ci/run` on a clean clone of commit e7504db, empty HOME, the machine otherwise idle | 00:47 to 02:01 | every C9 figure again, unchanged; the five faults caught; 74 min |
-| C12 | `bash .ci/run` on a clean clone of commit 723e415, empty HOME, the machine otherwise idle | 16:48 to 18:03 | every row of the results table as C13 but the figures that C13 changed; the five faults caught; 74.5 min |
+| C12 | `bash .ci/run` on a clean clone of commit 723e415, empty HOME, the machine otherwise idle | 16:48 to 18:03 | the results of commit 723e415, before OTA1's tap columns of design review G1; the five faults caught; 74.5 min |
 | C13 | `bash .ci/run` on a clean clone of commit 8641af8 (OTA1 with a tap column on both sides of each five-finger sink unit), empty HOME, the machine otherwise idle | 04:02 to 05:17 | every row of the results table (the agree bench's twelve runs among them); the five faults caught; 74.5 min |
 | B1 | `signoff sim signoff/filterforward.toml ota1_boost` at the four corners, and with `--schematic` at tt and ss_hot | 06:28 to 06:29 | the gain-boost loops (design notes, Gain-boost loops); C12 read the same, C13 67.06 deg at ff_hot |
 | K1 | `signoff sim signoff/filterforward.toml dc --corner ss_cold,ss_hot,ff_hot --at din=-0.5,0,0.5` on commit 95c980a | 17:40 to 19:25 | the dc deck at the other corners |

@@ -351,14 +351,15 @@ configurations: every ota1 row runs on its extracted netlist.
 **OTA1 redrawn in wide fingers (layout/ota1.py, 11:50 to 12:40).** Two rows about one channel of 33
 Metal3 tracks (the first cut's order): the NMOS hang from it with gate, source and drain contacted at
 their top, the PMOS stand on it contacted at their bottom, with full-height tap columns every few units
-and on both sides of each 22 um five-finger sink unit, so that every part of every diffusion lies within
-20 um of a tap (LU.a, LU.b). Input pair 2 x 16 um a side in ABBA between 16 um shorted dummies in its own
-ts well, the four input switches under it with vss taps between them, tail 4 x 12.5 um, sources 2 x 15 um
-a side ABBA, PMOS cascodes 8 x 15 um a side ABBA x 4, NMOS cascodes 2 x 15 um a side ABBA, sinks 6 x 9.17
-um a side (ABBA x 3) over two five-finger units of 2.75 um a side (ABBA), boosters, loads and the output
-TGs single fingers; 247 x 70 um, 82 MOS instances extracted. The schematic's ng now equals the drawn
-fingers and its wire estimates are gone. Two model facts set the finger widths, from diode sweeps at
-fixed current density (signoff sim on scratch decks, 11:49 to 12:05):
+(LU.a, LU.b). Input pair 2 x 16 um a side in ABBA between 16 um shorted dummies in its own ts well, the
+four input switches under it with vss taps between them, tail 4 x 12.5 um, sources 2 x 15 um a side ABBA,
+PMOS cascodes 8 x 15 um a side ABBA x 4, NMOS cascodes 2 x 15 um a side ABBA, sinks 6 x 9.17 um a side
+(ABBA x 3) over two five-finger units of 2.75 um a side (ABBA), boosters, loads and the output TGs single
+fingers; 241 x 70 um, 82 MOS instances extracted. Since commit 8641af8 a tap column stands on both sides
+of each 22 um five-finger unit as well, so that every part of every diffusion lies within 20 um of a tap
+(design review G1), and the cell is 247 x 70 um. The schematic's ng now equals the drawn fingers and
+its wire estimates are gone. Two model facts set the finger widths, from diode sweeps at fixed current
+density (signoff sim on scratch decks, 11:49 to 12:05):
 - The kit's PMOS need a steeply higher |Vgs| above 15 um a finger: at l = 0.5u, +4 mV at 15 um, +33 mV
   at 20 um, +125 mV at 30 um against 5 um fingers (tt; l = 2u: +5, +17, +87 mV). The 30 um cascode
   fingers first proposed would have pushed s1/s2 into the sources' triode region; no PMOS finger here
@@ -391,8 +392,8 @@ at: fewer would take PMOS fingers past 16 um or sink fingers past the replica's 
 took 15.6 s a cycle with OTA1 on the first cut's schematic, 17.5 s on this layout and 23.1 s on the first
 cut's layout, each at about 19,200 accepted points.
 
-integ1 (layout/integ1.py) is drawn, 267 x 323 um: sccmfb, ota1 and sc1 stacked from the bottom, read from
-their GDS and joined by straight Metal3 stubs to Metal4 columns in a channel on their left. The script finds
+integ1 (layout/integ1.py) is drawn, 251 x 325 um (267 x 323 um since commit 8641af8): sccmfb, ota1 and
+sc1 stacked from the bottom, read from their GDS and joined by straight Metal3 stubs to Metal4 columns in a channel on their left. The script finds
 each part's pins by their labels (and stops where a stub would pass another net's Metal3), so a redrawn
 ota1 drops in. vgp/vgn and outp/outn each run on two columns between vss shields, with one Metal3/Metal5
 twist in a gap between the parts where that evens the lengths: 122.1 um for each of vgp and vgn, 179.1 um
@@ -732,6 +733,11 @@ give 17 % (make speed, failure 31), and the pins' 1 pF gives nothing measurable 
 scratch clones beside C11, 15:27 to 15:31: 11.69 s a cycle with them, 11.34 s on commit 330e5ec without,
 19,287 against 19,292 accepted points). The rest has not been analysed (the speed deck's 30 cycles
 hold the start-up, whose cost a cycle against the long run's was not measured).
+
+OTA1's tap columns of design review G1 (commit 8641af8) add no instance and move its extracted wiring by
+under 1 fF a signal net: `make speed RUNS=1` in two scratch clones at once, 6d612fc and 3cd5766 (06:53
+to 06:57 on 2026-12-24, the machine idle before), read 6.21 s a cycle against 6.15 s, 19,299 and 8,018
+accepted and rejected points against 19,287 and 8,012, and 101,741 iterations against 101,651.
 
 Core-minutes per bench in C12, from its run folders (each run's start and end; the flow uses 2 cores):
 
